@@ -25,3 +25,21 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# Block runs outside sign-off (design-review records, block characterisation):
+#   make blk DECK=benches/blk/NAME.sp CORNER=tt [TEMP=..] [VDD=..]
+# The deck's title line is replaced by the corner's model cards and every
+# leaf netlist; it runs from the project's root, so .include spice/... works.
+CORNER ?= tt
+BLKDIR = build/blk/$(basename $(notdir $(DECK)))-$(CORNER)$(if $(TEMP),-t$(TEMP))$(if $(VDD),-v$(VDD))
+.PHONY: blk
+blk: netlist
+	@test -f "$(DECK)" || { echo "make blk needs DECK=benches/blk/NAME.sp"; exit 2; }
+	@mkdir -p $(BLKDIR)
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$(BLKDIR)/.spiceinit
+	@{ head -n 1 $(DECK); tclsh scripts/kit_header.tcl $(CORNER) $(TEMP) $(VDD); \
+	   cat /dev/null $(wildcard build/xschem/*.spice); tail -n +2 $(DECK); } >$(BLKDIR)/run.sp
+	SPICE_USERINIT_DIR=$(BLKDIR) ngspice -b $(BLKDIR)/run.sp >$(BLKDIR)/run.log 2>&1; \
+	    rc=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' $(BLKDIR)/run.log; \
+	    if [ $$rc -ne 0 ] || grep -qiE '^(error|fatal)|timestep too small|simulation\(s\) aborted' $(BLKDIR)/run.log; then \
+	    echo "block run failed: $(BLKDIR)/run.log"; exit 1; fi
