@@ -8,9 +8,10 @@ NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 .PHONY: help netlist all clean
 help:
 	@echo "make netlist   xschem leaves to build/xschem/*.spice"
+	@echo "make cosim     the counter as a d_cosim library (Verilator)"
 	@echo "make all       everything built from source"
 
-all: netlist
+all: netlist cosim
 
 netlist: $(NET)
 
@@ -43,3 +44,15 @@ blk: netlist
 	    rc=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' $(BLKDIR)/run.log; \
 	    if [ $$rc -ne 0 ] || grep -qiE '^(error|fatal)|timestep too small|simulation\(s\) aborted' $(BLKDIR)/run.log; then \
 	    echo "block run failed: $(BLKDIR)/run.log"; exit 1; fi
+
+# The counter for ngspice's d_cosim, compiled by ngspice's own vlnggen script
+# (Verilator, -Os, no -march=native). The library is named after the .v file.
+RTL := rtl/tupclk_counter.sv
+.PHONY: cosim
+cosim: build/cosim/tupclk_counter_cosim.so
+build/cosim/tupclk_counter_cosim.so: rtl/tupclk_counter_cosim.v $(RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module tupclk_counter_cosim -Wall \
+	    ../../rtl/tupclk_counter_cosim.v $(addprefix ../../,$(RTL)) >vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }

@@ -1,0 +1,34 @@
+# cnt_post.tcl: figure of the cnt bench (cnt.txt in $SIGNOFF_DIR: CLK_OUT,
+# TCLK, START, V_CTRL, DONE, COUNT0..13). The counter's gate opens on the
+# TCLK rising edge 44 cycles after the first one that sees START high (two
+# synchroniser flops, the edge detect, 2 clear and 40 arm cycles, as in
+# rtl/tupclk_counter.sv) and closes 16 cycles later.
+source [file join [file dirname [info script]] .. meas clock.tcl]
+set file [file join $env(SIGNOFF_DIR) cnt.txt]
+set half [expr {$env(SIGNOFF_VDD) / 2.0}]
+lassign [meas::read_wrdata $file 0] t clk
+lassign [meas::read_wrdata $file 1] - tclk
+lassign [meas::read_wrdata $file 2] - start
+lassign [meas::read_wrdata $file 3] - vctrl
+lassign [meas::read_wrdata $file 4] - done
+set tstart [lindex [meas::crossings $t $start $half rise] 0]
+if {$tstart eq ""} {error "cnt: START never rose"}
+set edges [meas::crossings $t $tclk $half rise $tstart]
+if {[llength $edges] < 61} {error "cnt: the record ends before the gate closes"}
+set open [lindex $edges 44]
+set close [lindex $edges 60]
+set tdone [lindex [meas::crossings $t $done 0.5 rise] 0]
+if {$tdone eq ""} {error "cnt: DONE never rose"}
+set code 0
+for {set k 0} {$k < 14} {incr k} {
+    lassign [meas::read_wrdata $file [expr {5 + $k}]] - bit
+    if {[lindex $bit end] > 0.5} {incr code [expr {1 << $k}]}
+}
+# V_CTRL must have settled (0.3 mV) before the gate opens.
+set s [meas::settled_after $t $vctrl 0.3e-3 [expr {[lindex $t end] - $open}]]
+set f [meas::freq_mhz $t $clk $half $open $close]
+set expect [expr {$f * 1e6 * ($close - $open)}]
+puts [format "gate %.4f-%.4f us, DONE at %.3f us, V_CTRL settled at %.3f us" \
+    [expr {$open * 1e6}] [expr {$close * 1e6}] [expr {$tdone * 1e6}] [expr {$s * 1e6}]]
+puts [format "code %d, measured %.4f MHz, expected %.3f counts" $code $f $expect]
+puts [format "err_counts = %.3f" [expr {$code - $expect}]]

@@ -1,0 +1,124 @@
+# ipsweep.tcl: one ngspice session, driven through a pipe, that runs the
+# whole IP at many points (trim code, supply, temperature) for the command
+# benches trim and tstep. Every point is a transient from the operating point
+# with a small offset on one ring node (.ic), a settling check on V_CTRL, and
+# the mean frequency and every period's duty over the settled window.
+# Any ngspice error, a failed settling check or a failed measure is an error.
+source [file join [file dirname [info script]] .. .. meas clock.tcl]
+
+namespace eval ::ipsweep {
+    variable ng ""
+    variable log ""
+    variable vdd 1.8
+    # Transient length, measurement window and V_CTRL settling tolerance.
+    variable tstop 2.5e-6
+    variable window 1.0e-6
+    variable tol 0.1e-3
+    variable npoint 0
+}
+
+# write_deck FILE: the circuit of the session, signoff's header and netlist,
+# the fixture of the whole-IP decks, and the pin sources at code 32.
+proc ::ipsweep::write_deck {file} {
+    global env
+    set root [file normalize [file join [file dirname [info script]] .. ..]]
+    set fh [open $file w]
+    puts $fh "tupclk whole IP, swept in one session"
+    puts $fh ".include $env(SIGNOFF_HEADER)"
+    puts $fh ".include $env(SIGNOFF_NETLIST)"
+    puts $fh ".param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0"
+    puts $fh "vsup vdd_src 0 {vdd}"
+    puts $fh ".include [file join $root benches ip_fixture.spice]"
+    puts $fh ".ic v(xdut.op)=0.2"
+    puts $fh ".end"
+    close $fh
+}
+
+proc ::ipsweep::open_session {deck logfile} {
+    variable ng
+    variable log
+    set log [open $logfile w]
+    set ng [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $ng -buffering line
+    cmd "echo session open"
+}
+
+# cmd TEXT: send one command, return its output lines; ngspice errors fail.
+proc ::ipsweep::cmd {text} {
+    variable ng
+    variable log
+    puts $ng $text
+    puts $ng "echo @@end@@"
+    set out {}
+    while {1} {
+        if {[gets $ng line] < 0} {
+            error "ipsweep: ngspice ended during '$text'"
+        }
+        puts $log $line
+        if {[string trim $line] eq "@@end@@"} break
+        lappend out $line
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|failed!} $line]} {
+            flush $log
+            error "ipsweep: ngspice: [string trim $line] (during '$text')"
+        }
+    }
+    return $out
+}
+
+proc ::ipsweep::close_session {} {
+    variable ng
+    variable log
+    catch {puts $ng "quit"; flush $ng}
+    catch {close $ng}
+    close $log
+}
+
+# point TEMP VDD CODE ?S1 S0?: set the conditions, run, measure; returns a
+# dict with f_mhz, duty (list), settled (time) and the conditions.
+proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
+    variable tstop
+    variable window
+    variable tol
+    variable npoint
+    global env
+    if {$code < 0 || $code > 63 || $code != int($code)} {
+        error "ipsweep: trim code $code is not 0-63"
+    }
+    cmd "alter vsup dc=$vdd"
+    for {set k 0} {$k < 6} {incr k} {
+        cmd "alter vt$k dc=[expr {(($code >> $k) & 1) * $vdd}]"
+    }
+    cmd "alter vs1 dc=[expr {$s1 * $vdd}]"
+    cmd "alter vs0 dc=[expr {$s0 * $vdd}]"
+    cmd "option temp=$temp"
+    cmd "tran 20p $tstop"
+    set file [file join $env(SIGNOFF_DIR) point.txt]
+    file delete $file
+    cmd "wrdata $file v(clk) v(xdut.vctrl)"
+    cmd "destroy all"
+    lassign [meas::read_wrdata $file 0] t clk
+    lassign [meas::read_wrdata $file 1] - vctrl
+    set tend [lindex $t end]
+    set from [expr {$tend - $window}]
+    set settled [meas::settled_after $t $vctrl $tol $window]
+    set half [expr {$vdd / 2.0}]
+    set f [meas::freq_mhz $t $clk $half $from]
+    set duty [meas::duty $t $clk $half $from]
+    incr npoint
+    puts [format "point %d: %g C, %.2f V, code %d, %.4f MHz, V_CTRL %.4f V settled at %.2f us" \
+        $npoint $temp $vdd $code $f [lindex $vctrl end] [expr {$settled * 1e6}]]
+    return [dict create temp $temp vdd $vdd code $code f_mhz $f duty $duty settled $settled]
+}
+
+# start: open the session in $SIGNOFF_DIR; returns nothing.
+proc ::ipsweep::start {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            error "ipsweep: $name is not set; run this bench through signoff"
+        }
+    }
+    set deck [file join $env(SIGNOFF_DIR) sweep.sp]
+    write_deck $deck
+    open_session $deck [file join $env(SIGNOFF_DIR) ngspice.log]
+}

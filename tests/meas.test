@@ -1,0 +1,126 @@
+# tcltest cases for meas/clock.tcl: signals with known answers, worst picks
+# in both orders, and missing or garbled input that must fail.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. meas clock.tcl]
+
+# A trapezoid clock: period P, high for D*P (at the half level), edges TR,
+# sampled every DT, written as wrdata writes it.
+proc clockwave {file p d tr dt tend} {
+    set fh [open $file w]
+    for {set i 0} {$i * $dt <= $tend} {incr i} {
+        set t [expr {$i * $dt}]
+        set x [expr {fmod($t, $p)}]
+        set th [expr {$d * $p}]
+        if {$x < $tr} {
+            set v [expr {1.8 * $x / $tr}]
+        } elseif {$x < $th} {
+            set v 1.8
+        } elseif {$x < $th + $tr} {
+            set v [expr {1.8 * (1 - ($x - $th) / $tr)}]
+        } else {
+            set v 0.0
+        }
+        puts $fh [format "%.6e %.6e" $t $v]
+    }
+    close $fh
+}
+set dir [makeDirectory meas_cases]
+set wave [file join $dir clk.txt]
+clockwave $wave 20e-9 0.4 1e-9 10e-12 400e-9
+lassign [meas::read_wrdata $wave] T V
+
+test freq-1 {50 MHz clock reads 50 MHz, not 25 or 100} -body {
+    format %.4f [meas::freq_mhz $T $V 0.9 50e-9]
+} -result 50.0000
+
+test duty-1 {40% duty reads 40, not 60 (swapped edges)} -body {
+    set d [meas::duty $T $V 0.9 50e-9]
+    list [llength $d] [format %.3f [lindex $d 0]] [format %.3f [lindex $d end]]
+} -result {16 40.000 40.000}
+
+test periods-1 {every period is 20 ns} -body {
+    set p [meas::periods $T $V 0.9 50e-9]
+    format %.3f [expr {[tcl::mathop::+ {*}$p] / [llength $p] * 1e9}]
+} -result 20.000
+
+test crossings-1 {rise and fall are told apart} -body {
+    set r [lindex [meas::crossings $T $V 0.9 rise 10e-9] 0]
+    set f [lindex [meas::crossings $T $V 0.9 fall 10e-9] 0]
+    list [format %.2f [expr {$r * 1e9}]] [format %.2f [expr {$f * 1e9}]]
+} -result {20.50 28.50}
+
+test crossings-2 {a bad direction fails} -body {
+    meas::crossings $T $V 0.9 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test worst-1 {worst deviation, one order} -body {
+    meas::worst_dev {1.0 -3.0 2.0} 0
+} -result -3.0
+
+test worst-2 {worst deviation, other order} -body {
+    meas::worst_dev {2.0 -3.0 1.0} 0
+} -result -3.0
+
+test worst-3 {worst deviation above the reference wins when larger} -body {
+    meas::worst_dev {-3.0 4.0} 0
+} -result 4.0
+
+test worst-4 {no values fails} -body {
+    meas::worst_dev {} 0
+} -returnCodes error -match glob -result {*no values*}
+
+test dev-1 {deviation sign: above the reference is positive} -body {
+    list [format %.2f [meas::deviation_pct 51 50]] [format %.2f [meas::deviation_pct 49 50]]
+} -result {2.00 -2.00}
+
+test dev-2 {a zero reference fails} -body {
+    meas::deviation_pct 1 0
+} -returnCodes error -match glob -result {*non-zero*}
+
+test count-1 {50 MHz over 16 cycles of 10 MHz is 80 counts} -body {
+    format %.3f [meas::count_expected 50e6 16 10e6]
+} -result 80.000
+
+test settle-1 {a settled ramp reports its settling time} -body {
+    set t {0 1 2 3 4 5 6}
+    set v {0 0.5 0.9 0.99 1.0 1.0 1.0}
+    meas::settled_after $t $v 0.02 2
+} -result 3
+
+test settle-2 {a record that never settles fails} -body {
+    meas::settled_after {0 1 2 3} {0 1 0 1} 0.1 1
+} -returnCodes error -match glob -result {*not settled*}
+
+test read-1 {a missing file fails} -body {
+    meas::read_wrdata [file join $dir none.txt]
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test read-2 {a garbled line fails} -body {
+    set f [makeFile "0 0\n1e-9 abc\n" garbled.txt $dir]
+    meas::read_wrdata $f
+} -returnCodes error -match glob -result {*not numeric*}
+
+test read-3 {a missing column fails} -body {
+    set f [makeFile "0 0\n1e-9 1\n" one.txt $dir]
+    meas::read_wrdata $f 1
+} -returnCodes error -match glob -result {*columns*}
+
+test read-4 {an empty file fails} -body {
+    set f [makeFile "" empty.txt $dir]
+    meas::read_wrdata $f
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test freq-2 {a flat line has no frequency} -body {
+    meas::freq_mhz {0 1 2 3} {0 0 0 0} 0.9 0
+} -returnCodes error -match glob -result {*fewer than two rising*}
+
+test average-1 {the mean of a 40% duty 1.8 V clock is 0.72 V} -body {
+    format %.4f [meas::average $T $V 60.5e-9 360.5e-9]
+} -result 0.7200
+
+test average-2 {an interval outside the record fails} -body {
+    meas::average $T $V 0 1
+} -returnCodes error -match glob -result {*outside*}
+
+cleanupTests
