@@ -5,13 +5,35 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: help netlist all clean
+.PHONY: help setup netlist all clean run test check signoff
 help:
+	@echo "make run       set up, build, and run the whole IP at tt (frequency, duty, current)"
+	@echo "make check     set up, build, run the tests and the whole sign-off (what CI runs)"
+	@echo "make test      the project's own tcltest suite"
 	@echo "make netlist   xschem leaves to build/xschem/*.spice"
 	@echo "make cosim     the counter as a d_cosim library (Verilator)"
 	@echo "make all       everything built from source"
 
-all: netlist cosim
+all: netlist loop cosim
+
+setup:
+	bash scripts/setup.sh
+
+# The main job: the whole IP at the typical corner, schematic netlists.
+run: setup all
+	signoff sim signoff/tupclk.toml clk --corner tt
+
+test: all
+	tclsh tests/all.tcl
+
+# The acceptance check: the whole sign-off, then the open items it does not
+# print itself. Its last line is the verdict; only SIGNOFF PASS is signed off.
+signoff: all
+	@echo "== signoff/pending (open items; rows are also in signoff's report)"
+	@cat signoff/pending
+	signoff run signoff/tupclk.toml
+
+check: setup all test signoff
 
 netlist: $(NET)
 
@@ -56,3 +78,17 @@ build/cosim/tupclk_counter_cosim.so: rtl/tupclk_counter_cosim.v $(RTL)
 	    ../../rtl/tupclk_counter_cosim.v $(addprefix ../../,$(RTL)) >vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# Loop-gain copies for the stability benches. The LDO's loop closes behind
+# its ports (VREF -> R202/R203 -> FB -> M1's gate), so ldo_ac probes it on a
+# copy of the very netlist (and of any planted fault) in which M1's gate is
+# a port of its own, FBG, beside FB: the deck puts a Tian probe between them.
+.PHONY: loop
+loop: build/loop/tupclk_ldo_lg.spice
+build/loop/tupclk_ldo_lg.spice: build/xschem/tupclk_ldo.spice
+	@mkdir -p build/loop
+	awk 'BEGIN{IGNORECASE=1} \
+	    /^\.subckt tupclk_ldo / {$$2="tupclk_ldo_lg"; $$0=$$0" FB FBG"; n++} \
+	    /^\.ends/ {$$0=".ends tupclk_ldo_lg"} \
+	    $$1=="XM1" {if ($$3!="FB") {print "XM1 gate is not FB" > "/dev/stderr"; exit 1}; $$3="FBG"; m++} \
+	    {print} END{if (n!=1 || m!=1) exit 1}' $< >$@ || { rm -f $@; exit 1; }

@@ -15,6 +15,9 @@
 //   WAIT   WAIT_CYCLES cycles: the gate's fall crosses, the count settles;
 //   DONE   the count, static by then, is captured on the TCLK side and DONE
 //          rises; it stays until the next START or reset.
+// DONE and COUNT fall to 0 on the third TCLK edge after START rises (two
+// synchroniser flops and the edge detect): a tester waits that long before
+// it polls DONE, so that it never reads the previous measurement.
 // A dead CLK_OUT (held low or high) therefore reads 0 with DONE on time,
 // never a stale count. The count saturates at 16383.
 // RST_N asserts asynchronously and is released synchronously in each domain.
@@ -68,13 +71,14 @@ module tupclk_counter #(
             if (start_rise) begin
                 state  <= CLEAR;
                 timer  <= 11'(CLR_CYCLES - 1);
-                clr_q  <= 1'b1;
-                gate_q <= 1'b0;
-                done_q <= 1'b0;
+                clr_q   <= 1'b1;
+                gate_q  <= 1'b0;
+                done_q  <= 1'b0;
+                count_t <= '0;  // no stale code while DONE is low
             end else if (state != IDLE && state != FIN) begin
                 if (timer != 0) timer <= timer - 1'b1;
                 else begin
-                    unique case (state)
+                    case (state)
                         CLEAR: begin
                             state <= ARM;
                             clr_q <= 1'b0;
