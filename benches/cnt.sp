@@ -8,8 +8,9 @@ tupclk cnt: whole IP and the edge counter (Verilator in d_cosim), 16-cycle gate
 * benches/cnt_post.tcl reads the code when DONE has risen, finds the gate
 * window from the TCLK edges (the counter opens its gate 44 TCLK cycles after
 * the first edge that sees START and closes it 16 cycles later), checks that
-* V_CTRL has settled before the window, and prints err_counts = code minus
+* V_CTRL's per-period means have settled (0.1 mV) before the window, and prints err_counts = code minus
 * the ngspice-measured frequency over that window times the gate (1.6 us).
+.options klu
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0
 vsup vdd_src 0 {vdd}
 .include ip_fixture.spice
@@ -32,7 +33,7 @@ acnt [d_tclk d_rst d_start d_gsel d_clk] [d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_
 .model cnt_rtl d_cosim simulation="$ROOT/build/cosim/tupclk_counter_cosim.so"
 aout [d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] cnt_out
 .model cnt_out dac_bridge out_low=0 out_high=1 t_rise=1e-10 t_fall=1e-10
-.tran 20p 10.5u
+.tran 100p 10.5u
 .control
 save v(clk) v(tclk) v(start) v(xdut.vctrl) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
 run

@@ -24,8 +24,9 @@ for {set k 0} {$k < 14} {incr k} {
     lassign [meas::read_wrdata $file [expr {5 + $k}]] - bit
     if {[lindex $bit end] > 0.5} {incr code [expr {1 << $k}]}
 }
-# V_CTRL must have settled (0.3 mV) before the gate opens.
-set s [meas::settled_after $t $vctrl 0.3e-3 [expr {[lindex $t end] - $open}]]
+# V_CTRL's per-period means must have settled (0.1 mV) before the gate opens.
+lassign [meas::cycle_means $t $vctrl [meas::crossings $t $clk $half rise]] mids means
+set s [meas::settled_after $mids $means 0.1e-3 [expr {[lindex $t end] - $open - 40e-9}]]
 set f [meas::freq_mhz $t $clk $half $open $close]
 set expect [expr {$f * 1e6 * ($close - $open)}]
 puts [format "gate %.4f-%.4f us, DONE at %.3f us, V_CTRL settled at %.3f us" \

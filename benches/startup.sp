@@ -2,12 +2,13 @@ tupclk startup: whole IP from a 1 us supply ramp, no kick, no .ic
 * The supply ramps from 0 V to vdd over 1 us; the ring must start by itself
 * (uic: every node starts at 0 V, no operating point). 15 us are simulated;
 * benches/startup_post.tcl takes the final frequency over the last 3 us
-* (V_CTRL settled within 0.3 mV there) and prints the error of every period
-* from 5 us on.
+* (per-period means of V_CTRL within 0.1 mV of the last there) and prints the
+* error of every period from 5 us on.
+.options klu
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0
 vsup vdd_src 0 pwl(0 0 1u {vdd})
 .include ip_fixture.spice
-.tran 20p 15u uic
+.tran 100p 15u uic
 .control
 save v(clk) v(xdut.vctrl) v(xdut.vref)
 run

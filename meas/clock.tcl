@@ -192,3 +192,19 @@ proc ::meas::average {times values from to} {
     }
     return [expr {$sum / ($to - $from)}]
 }
+
+# cycle_means TIMES VALUES EDGES: the mean of VALUES over each interval
+# between successive EDGES (whole clock periods), as two lists {mids means}.
+# A supply or bias node that ripples at the clock is judged settled on these.
+proc ::meas::cycle_means {times values edges} {
+    if {[llength $edges] < 2} {
+        error "meas: fewer than two edges to average between"
+    }
+    set mids {}
+    set means {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend mids [expr {0.5 * ($a + $b)}]
+        lappend means [average $times $values $a $b]
+    }
+    return [list $mids $means]
+}

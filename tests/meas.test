@@ -123,4 +123,14 @@ test average-2 {an interval outside the record fails} -body {
     meas::average $T $V 0 1
 } -returnCodes error -match glob -result {*outside*}
 
+test cycle-1 {cycle means of a clock are its duty times its swing} -body {
+    set e [meas::crossings $T $V 0.9 rise 50e-9]
+    lassign [meas::cycle_means $T $V $e] mids means
+    list [llength $means] [format %.4f [lindex $means 0]] [format %.2f [expr {[lindex $mids 0] * 1e9}]]
+} -result {16 0.7200 70.50}
+
+test cycle-2 {fewer than two edges fails} -body {
+    meas::cycle_means $T $V {1e-9}
+} -returnCodes error -match glob -result {*fewer than two edges*}
+
 cleanupTests

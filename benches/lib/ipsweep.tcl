@@ -10,9 +10,12 @@ namespace eval ::ipsweep {
     variable ng ""
     variable log ""
     variable vdd 1.8
-    # Transient length, measurement window and V_CTRL settling tolerance.
-    variable tstop 2.5e-6
-    variable window 1.0e-6
+    # Transient length, measurement window and V_CTRL settling tolerance
+    # (per-period means of V_CTRL within tol of the last one over the whole
+    # window: 0.1 mV is 0.05% of frequency). From the operating point the
+    # frequency is within 0.01% of final after about 0.2 us at tt.
+    variable tstop 0.55e-6
+    variable window 0.3e-6
     variable tol 0.1e-3
     variable npoint 0
 }
@@ -24,6 +27,7 @@ proc ::ipsweep::write_deck {file} {
     set root [file normalize [file join [file dirname [info script]] .. ..]]
     set fh [open $file w]
     puts $fh "tupclk whole IP, swept in one session"
+    puts $fh ".options klu"
     puts $fh ".include $env(SIGNOFF_HEADER)"
     puts $fh ".include $env(SIGNOFF_NETLIST)"
     puts $fh ".param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0"
@@ -91,7 +95,7 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     cmd "alter vs1 dc=[expr {$s1 * $vdd}]"
     cmd "alter vs0 dc=[expr {$s0 * $vdd}]"
     cmd "option temp=$temp"
-    cmd "tran 20p $tstop"
+    cmd "tran 100p $tstop"
     set file [file join $env(SIGNOFF_DIR) point.txt]
     file delete $file
     cmd "wrdata $file v(clk) v(xdut.vctrl)"
@@ -100,13 +104,14 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     lassign [meas::read_wrdata $file 1] - vctrl
     set tend [lindex $t end]
     set from [expr {$tend - $window}]
-    set settled [meas::settled_after $t $vctrl $tol $window]
     set half [expr {$vdd / 2.0}]
+    lassign [meas::cycle_means $t $vctrl [meas::crossings $t $clk $half rise]] mids means
+    set settled [meas::settled_after $mids $means $tol [expr {$window - 40e-9}]]
     set f [meas::freq_mhz $t $clk $half $from]
     set duty [meas::duty $t $clk $half $from]
     incr npoint
     puts [format "point %d: %g C, %.2f V, code %d, %.4f MHz, V_CTRL %.4f V settled at %.2f us" \
-        $npoint $temp $vdd $code $f [lindex $vctrl end] [expr {$settled * 1e6}]]
+        $npoint $temp $vdd $code $f [lindex $means end] [expr {$settled * 1e6}]]
     return [dict create temp $temp vdd $vdd code $code f_mhz $f duty $duty settled $settled]
 }
 
