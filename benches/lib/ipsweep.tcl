@@ -18,13 +18,14 @@ namespace eval ::ipsweep {
     variable window 0.3e-6
     variable tol 0.1e-3
     variable npoint 0
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
 # write_deck FILE: the circuit of the session, signoff's header and netlist,
 # the fixture of the whole-IP decks, and the pin sources at code 32.
 proc ::ipsweep::write_deck {file} {
     global env
-    set root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable root
     set fh [open $file w]
     puts $fh "tupclk whole IP, swept in one session"
     puts $fh ".options klu"

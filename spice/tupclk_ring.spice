@@ -1,0 +1,27 @@
+* tupclk_ring: three tupclk_dcell stages, outputs crossed once (stage 3's
+* OUTP feeds stage 1's INN and its OUTN stage 1's INP); each stage is
+* non-inverting, the crossing makes the loop inverting. 3.33 ns a stage at
+* 50 MHz. Start-up: the balanced state (OUTP = OUTN in every stage) is
+* unstable, and the ring starts from a 1 us VREF ramp with no kick or .ic
+* (block runs core_codes, core_g, core_cross at tt, ss_cold and ff_hot).
+* The designed asymmetry that gives the ramp a differential component is
+* the longer route on the last stage's OUTP (C13 = 2 fF more than C14).
+* Hand-written.
+.subckt tupclk_ring VREF VSS OUTP OUTN VCTRL VBP
+X1 VREF VSS OUTN OUTP A1P A1N VCTRL VBP tupclk_dcell
+X2 VREF VSS A1P A1N A2P A2N VCTRL VBP tupclk_dcell
+X3 VREF VSS A2P A2N OUTP OUTN VCTRL VBP tupclk_dcell
+* estimated wire load: about 25 um of metal 1/2 per stage output
+C11 A1P VSS 5f
+* estimated wire load
+C12 A1N VSS 5f
+* estimated wire load
+C21 A2P VSS 5f
+* estimated wire load
+C22 A2N VSS 5f
+* estimated wire load: the ring's outputs run further, to the converter;
+* OUTP's longer route is the designed start-up asymmetry
+C13 OUTP VSS 7f
+* estimated wire load
+C14 OUTN VSS 5f
+.ends
