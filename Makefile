@@ -60,7 +60,7 @@ blk: netlist
 	@test -f "$(DECK)" || { echo "make blk needs DECK=benches/blk/NAME.sp"; exit 2; }
 	@mkdir -p $(BLKDIR)
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$(BLKDIR)/.spiceinit
-	@{ head -n 1 $(DECK); tclsh scripts/kit_header.tcl $(CORNER) $(TEMP) $(VDD); \
+	@{ head -n 1 $(DECK); tclsh scripts/kit_header.tcl $(CORNER) $(or $(TEMP),-) $(or $(VDD),-); \
 	   cat /dev/null $(wildcard build/xschem/*.spice); tail -n +2 $(DECK); } >$(BLKDIR)/run.sp
 	SPICE_USERINIT_DIR=$(BLKDIR) ngspice -b $(BLKDIR)/run.sp >$(BLKDIR)/run.log 2>&1; \
 	    rc=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' $(BLKDIR)/run.log; \

@@ -7,7 +7,7 @@ tupclk clk: whole IP at the default trim code, settled frequency, duty, current
 * periods. (From the operating point the frequency is within 0.01% of its
 * final value after about 0.2 us at tt.)
 .options klu
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0
+.param code=32 s1=0 s0=0
 vsup vdd_src 0 {vdd}
 .include ip_fixture.spice
 .ic v(xdut.op)=0.2

@@ -11,7 +11,7 @@ tupclk cnt: whole IP and the edge counter (Verilator in d_cosim), 16-cycle gate
 * V_CTRL's per-period means have settled (0.1 mV) before the window, and prints err_counts = code minus
 * the ngspice-measured frequency over that window times the gate (1.6 us).
 .options klu
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0
+.param code=32 s1=0 s0=0
 vsup vdd_src 0 {vdd}
 .include ip_fixture.spice
 .ic v(xdut.op)=0.2

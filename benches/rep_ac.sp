@@ -1,5 +1,6 @@
 rep_ac: replica-bias loop gain and phase margin, ring connected
-* The whole core at code 32 in normal mode, supplied as in the product: the
+* The whole core at .param code (32; rows at the ends of the trim range set
+* 0 and 63) in normal mode, supplied as in the product: the
 * reference (tupclk_bmref) and the LDO (tupclk_ldo) make VREF from VDD, the
 * reference's IB_REP feeds the replica, VSEL is tied to VCOMP through 3 kohm
 * (the test mux's closed TG), the ring hangs on VCTRL and VBP, and each ring
@@ -15,16 +16,11 @@ rep_ac: replica-bias loop gain and phase margin, ring connected
 Vdd vdd 0 {vdd}
 Xbm vdd 0 vbg ibl ibr tupclk_bmref
 Xldo vdd 0 vbg ibl vref tupclk_ldo
-Rt5 vdd t5 1k
-Rt4 0 t4 1k
-Rt3 0 t3 1k
-Rt2 0 t2 1k
-Rt1 0 t1 1k
-Rt0 0 t0 1k
+.param code=32
+.include trim_pins.spice
 Rsel vcomp vx 3k
 Vinj vx vsel dc 0 ac 1
-.include spice/tupclk_ring.spice
-.include spice/tupclk_core.spice
+.include ../spice/tupclk_core.spice
 Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ibr op on vctrl vbp tupclk_core
 XLN1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

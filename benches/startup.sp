@@ -5,7 +5,7 @@ tupclk startup: whole IP from a 1 us supply ramp, no kick, no .ic
 * (per-period means of V_CTRL within 0.1 mV of the last there) and prints the
 * error of every period from 5 us on.
 .options klu
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0
+.param code=32 s1=0 s0=0
 vsup vdd_src 0 pwl(0 0 1u {vdd})
 .include ip_fixture.spice
 .tran 100p 15u uic

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# kit_header.tcl CORNER [TEMP] [VDD]: prints the model cards of one of the
+# kit_header.tcl CORNER [TEMP|-] [VDD|-]: prints the model cards of one of the
 # locked corners (tt, ss_cold, ff_hot) for design-time ngspice runs outside
 # signoff. It expands the combined library's section into .include lines, so
 # a run avoids the 12 s .lib call; signoff makes its own header for sign-off.
@@ -15,8 +15,8 @@ if {![dict exists $corners $name]} {
     exit 2
 }
 lassign [dict get $corners $name] process v t res cap rnom cnom
-if {$temp eq ""} {set temp $t}
-if {$vdd eq ""} {set vdd $v}
+if {$temp in {"" -}} {set temp $t}
+if {$vdd in {"" -}} {set vdd $v}
 set folder [file join $env(PDK_ROOT) sky130A libs.tech combined]
 set fh [open [file join $folder sky130.lib.spice]]
 set text [read $fh]

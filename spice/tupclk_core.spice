@@ -2,6 +2,7 @@
 * compensation cell (V_COMP), replica bias (V_CTRL, VBP) and ring.
 * VCOMP and VSEL are separate ports: the test mux sits between them at the
 * top level. Hand-written.
+.include tupclk_ring.spice
 .subckt tupclk_core VREF VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOMP VSEL IB OUTP OUTN VCTRL VBP
 XCOMP VREF VSS VCOMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 tupclk_comp
 XREP VREF VSS VSEL VCTRL VBP IB tupclk_replica

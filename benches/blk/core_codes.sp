@@ -28,7 +28,6 @@ Rt2 t2s t2 1k
 Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 Rsel vcomp vsel 3k
-.include spice/tupclk_ring.spice
 .include spice/tupclk_core.spice
 Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp tupclk_core
 * converter input stand-in: kit MOS gates, about 8 fF on each output

@@ -22,7 +22,6 @@ Rt2 0 t2 1k
 Rt1 0 t1 1k
 Rt0 0 t0 1k
 Rsel vcomp vsel 3k
-.include spice/tupclk_ring.spice
 .include spice/tupclk_core.spice
 Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp tupclk_core
 XLN1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -24,7 +24,6 @@ Rt3 0 t3 1k
 Rt2 0 t2 1k
 Rt1 0 t1 1k
 Rt0 0 t0 1k
-.include spice/tupclk_ring.spice
 .include spice/tupclk_core.spice
 Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp tupclk_core
 * converter input stand-in: kit MOS gates, about 8 fF on each output

@@ -31,7 +31,7 @@ proc ::ipsweep::write_deck {file} {
     puts $fh ".options klu"
     puts $fh ".include $env(SIGNOFF_HEADER)"
     puts $fh ".include $env(SIGNOFF_NETLIST)"
-    puts $fh ".param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 s1=0 s0=0"
+    puts $fh ".param code=32 s1=0 s0=0"
     puts $fh "vsup vdd_src 0 {vdd}"
     puts $fh ".include [file join $root benches ip_fixture.spice]"
     puts $fh ".ic v(xdut.op)=0.2"
@@ -79,7 +79,8 @@ proc ::ipsweep::close_session {} {
 }
 
 # point TEMP VDD CODE ?S1 S0?: set the conditions, run, measure; returns a
-# dict with f_mhz, duty (list), settled (time) and the conditions.
+# dict with f_mhz, duty (list), settled (time), the last period's means of
+# V_ref, V_CTRL and VSEL, and the conditions.
 proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     variable tstop
     variable window
@@ -99,21 +100,27 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     cmd "tran 100p $tstop"
     set file [file join $env(SIGNOFF_DIR) point.txt]
     file delete $file
-    cmd "wrdata $file v(clk) v(xdut.vctrl)"
+    cmd "wrdata $file v(clk) v(xdut.vctrl) v(xdut.vref) v(xdut.vsel)"
     cmd "destroy all"
     lassign [meas::read_wrdata $file 0] t clk
     lassign [meas::read_wrdata $file 1] - vctrl
+    lassign [meas::read_wrdata $file 2] - vref
+    lassign [meas::read_wrdata $file 3] - vsel
     set tend [lindex $t end]
     set from [expr {$tend - $window}]
     set half [expr {$vdd / 2.0}]
-    lassign [meas::cycle_means $t $vctrl [meas::crossings $t $clk $half rise]] mids means
+    set edges [meas::crossings $t $clk $half rise]
+    lassign [meas::cycle_means $t $vctrl $edges] mids means
+    set vref_v [lindex [meas::cycle_means $t $vref $edges] 1 end]
+    set vsel_v [lindex [meas::cycle_means $t $vsel $edges] 1 end]
     set settled [meas::settled_after $mids $means $tol [expr {$window - 40e-9}]]
     set f [meas::freq_mhz $t $clk $half $from]
     set duty [meas::duty $t $clk $half $from]
     incr npoint
     puts [format "point %d: %g C, %.2f V, code %d, %.4f MHz, V_CTRL %.4f V settled at %.2f us" \
         $npoint $temp $vdd $code $f [lindex $means end] [expr {$settled * 1e6}]]
-    return [dict create temp $temp vdd $vdd code $code f_mhz $f duty $duty settled $settled]
+    return [dict create temp $temp vdd $vdd code $code f_mhz $f duty $duty settled $settled \
+        vref $vref_v vctrl [lindex $means end] vsel $vsel_v]
 }
 
 # start: open the session in $SIGNOFF_DIR; returns nothing.
