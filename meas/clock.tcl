@@ -92,11 +92,9 @@ proc ::meas::duty {times values level {from -1e99}} {
     set falls [crossings $times $values $level fall $from]
     set out {}
     foreach a [lrange $rises 0 end-1] b [lrange $rises 1 end] {
-        set f ""
-        foreach x $falls {
-            if {$x > $a && $x < $b} {set f $x; break}
-        }
-        if {$f eq ""} {
+        set k [lsearch -sorted -real -bisect $falls $a]
+        set f [lindex $falls [expr {$k + 1}]]
+        if {$f eq "" || $f >= $b} {
             error "meas: no falling edge between rising edges at $a and $b"
         }
         lappend out [expr {100.0 * ($f - $a) / ($b - $a)}]
@@ -196,15 +194,43 @@ proc ::meas::average {times values from to} {
 # cycle_means TIMES VALUES EDGES: the mean of VALUES over each interval
 # between successive EDGES (whole clock periods), as two lists {mids means}.
 # A supply or bias node that ripples at the clock is judged settled on these.
+# One pass builds the running integral; each interval then costs a search.
 proc ::meas::cycle_means {times values edges} {
     if {[llength $edges] < 2} {
         error "meas: fewer than two edges to average between"
     }
+    if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] > [lindex $times end]} {
+        error "meas: edges lie outside the record"
+    }
+    set cum [list 0.0]
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend cum $sum
+    }
     set mids {}
     set means {}
+    set prev [Integral $times $values $cum [lindex $edges 0]]
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set next [Integral $times $values $cum $b]
         lappend mids [expr {0.5 * ($a + $b)}]
-        lappend means [average $times $values $a $b]
+        lappend means [expr {($next - $prev) / ($b - $a)}]
+        set prev $next
     }
     return [list $mids $means]
+}
+
+# Integral TIMES VALUES CUM T: the running integral at time T, from the
+# running integral CUM at the samples and a trapezoid to T.
+proc ::meas::Integral {times values cum t} {
+    set i [lsearch -sorted -real -bisect $times $t]
+    if {$i < 0} {set i 0}
+    if {$i >= [llength $times] - 1} {return [lindex $cum end]}
+    set t0 [lindex $times $i]
+    set t1 [lindex $times [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    set vt [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
+    return [expr {[lindex $cum $i] + 0.5 * ($v0 + $vt) * ($t - $t0)}]
 }

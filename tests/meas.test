@@ -133,4 +133,23 @@ test cycle-2 {fewer than two edges fails} -body {
     meas::cycle_means $T $V {1e-9}
 } -returnCodes error -match glob -result {*fewer than two edges*}
 
+test cycle-3 {edges outside the record fail} -body {
+    meas::cycle_means $T $V {0 1}
+} -returnCodes error -match glob -result {*outside the record*}
+
+test cycle-4 {unevenly sampled ramp: the mean of t over [1,3] is 2} -body {
+    lassign [meas::cycle_means {0 0.5 2.5 3 4} {0 0.5 2.5 3 4} {1 3}] mids means
+    list $mids [format %.6f [lindex $means 0]]
+} -result {2.0 2.000000}
+
+test duty-2 {one rising edge is no whole cycle} -body {
+    meas::duty {0 1 2 3 4 5} {0 1.8 1.8 0 0 0} 0.9
+} -returnCodes error -match glob -result {*no whole cycle*}
+
+test duty-3 {an unequal pair of cycles in both orders} -body {
+    set a [meas::duty {0 1 2 3 4 5 6 7 8 9} {0 1.8 1.8 1.8 0 1.8 0 0 0 1.8} 0.9]
+    set b [meas::duty {0 1 2 3 4 5 6 7 8 9} {0 1.8 0 0 0 1.8 1.8 1.8 0 1.8} 0.9]
+    list [lmap x $a {format %.1f $x}] [lmap x $b {format %.1f $x}]
+} -result {{75.0 25.0} {25.0 75.0}}
+
 cleanupTests

@@ -97,6 +97,7 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     cmd "alter vs1 dc=[expr {$s1 * $vdd}]"
     cmd "alter vs0 dc=[expr {$s0 * $vdd}]"
     cmd "option temp=$temp"
+    set t0 [clock milliseconds]
     cmd "tran 100p $tstop"
     set file [file join $env(SIGNOFF_DIR) point.txt]
     file delete $file
@@ -117,8 +118,9 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     set f [meas::freq_mhz $t $clk $half $from]
     set duty [meas::duty $t $clk $half $from]
     incr npoint
-    puts [format "point %d: %g C, %.2f V, code %d, %.4f MHz, V_CTRL %.4f V settled at %.2f us" \
-        $npoint $temp $vdd $code $f [lindex $means end] [expr {$settled * 1e6}]]
+    set cost [expr {([clock milliseconds] - $t0) / 1000.0}]
+    puts [format "point %d: %g C, %.2f V, code %d, %.4f MHz, V_CTRL %.4f V settled at %.2f us, %.1f s" \
+        $npoint $temp $vdd $code $f [lindex $means end] [expr {$settled * 1e6}] $cost]
     return [dict create temp $temp vdd $vdd code $code f_mhz $f duty $duty settled $settled \
         vref $vref_v vctrl [lindex $means end] vsel $vsel_v]
 }

@@ -18,3 +18,93 @@ before a row may be called out of reach.
 - **vlnggen names its library after a .v file.** With only .sv sources it
   wrote a hidden `.so`. Fix: the co-simulation wrapper is plain Verilog
   (rtl/tupclk_counter_cosim.v), and the Makefile checks the library exists.
+
+## Reference (xschem/tupclk_bmref.sch)
+
+- **Start-up injector stayed on.** Node X sat at 1.26 V because a single
+  L=20 pull-up was stronger than the hold-down MS2 (W=2); MS3 kept injecting
+  and VBG's temperature curve came out U-shaped. Fix: MS2 a copy of MN1
+  (W=10), the pull-up two L=20 pfets in series.
+- **VBG line sensitivity 29 mV/V** in the plain beta multiplier: MN2's drain
+  followed VDD, and drain-induced barrier lowering in weak inversion moved the
+  current; a longer L only reached 20 mV/V. Fix: MN2 cascoded from a tap on
+  R2, every PMOS output cascoded: 1.8 mV/V (tt, schematic, scratch run).
+
+## Regulator (xschem/tupclk_ldo.sch)
+
+- **Nulling pfet off at ss/-40/1.62, 0.5 mA.** Its gate-to-VSS device saw the
+  first stage's output at 0.71 V, under its threshold: Cc opened and 8 deg
+  of margin was left. Fix: an nfet with its gate at VDD in parallel, so one
+  of the two conducts for the node anywhere from 0.7 to 1.75 V.
+- **V_ref 16 mV high at ff_hot, light load:** 35 dB of loop gain with L=1 and
+  L=0.5 devices. Fix: input pair and mirror at L=2, pass device at L=1.
+- **Nulling resistor too large:** the left-half-plane zero fell below the
+  unity-gain frequency and made a second 0 dB crossing at ss_cold, light load.
+  W=1 L=0.5 is the compromise (57 deg at the lightest stand-in load).
+- **The loop closes behind the LDO's ports,** so a plain deck could only
+  estimate the loop gain from the closed loop (off by -10 to +12 deg). Fix:
+  `make loop` writes a copy of the very LDO netlist with M1's gate as a port,
+  and ldo_ac puts a Tian probe there (tt 71.7/90.3/90.2 deg at 50/300/500 uA
+  stand-in loads, matching a probe in a flattened copy).
+- **Supply rejection at 1 MHz is 7-11 dB** (ldo_psrr, schematic, three
+  corners) against the 20 dB stretch row; not worked on yet.
+
+## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
+
+- **NMOS gate-to-VSS load cap depleted** below its Vt (0.5 V), over the low
+  half of the swing where the crossing is decided. Fix: pfet_01v8_lvt gate
+  cap to VREF.
+- **Replica offset +4 to +7 mV:** the amplifier's mirror sat at another Vsg
+  than the tails. Fix: mirror at the tails' current density, L=2: within
+  0.2 mV at tt.
+- **A directly shorted 108 ohm trim LSB** needs Ron <= 5.4 ohm, about 1.5 mm
+  of pfet at ss/-40. Fix: a series resistor plus switch across each of
+  segments 0-4.
+- **MSB step one LSB short,** the bit-5 switch's own Ron not counted. Fix:
+  RP5 = 32 steps + Ron. Still open at ff_hot (step -0.26%): short
+  res_high_po pieces are dominated by their end resistance, which moves
+  otherwise over corners than the body.
+- **M218 2/1 with R201 19 kOhm:** V_COMP fell 0.09 mV/K against a -0.17 mV/K
+  target (+8.2% at 85 C). Fix: M218 1/1, R201 38.6 kOhm: -0.15 mV/K.
+- **Replica loop gain 25 dB at ss_cold:** with VBP at 0.43 V the amplifier's
+  input device was near triode. Fix: ring and replica tails twice as wide:
+  36.9 dB.
+- **Process spread of the ring (unmet, attempt 1 of the drift and trim
+  rows).** At fixed V_CTRL 0.89 V and 27 C, ff runs 26% faster than tt: the
+  stage never reaches its levels in 3.33 ns, so its delay is the loads' RC
+  and follows their overdrive steeply; V_COMP follows M218's Vt only by
+  gm*R/(1+gm*R), about 0.67, and ff's low R201 pushes it back up. Result:
+  untrimmed spread 0.90-1.22 at 27 C, ff_hot cannot be trimmed to 50 MHz,
+  and one V_COMP slope cannot meet targets from -0.07 to -0.41 mV/K.
+  Tried: M218 and R201 re-sized twice, tail and mirror widths; ideal load caps
+  in place of the MOS ones do not change the ff/tt ratio.
+
+## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
+
+- **d2s duty 47.0% at ff/85/1.98:** a plain five-transistor load left the
+  internal node at 0-1.29 V, since the off input device still conducts with
+  its gate at 0.9 V. Fix: a symmetric mirrored load: 49.4-50.4% over
+  corners and crossings (outmux_d2s).
+- **Make delay 40 ns** with 150 kOhm and the inverter at VDD/2, under the
+  50 ns minimum. Fix: 240 kOhm and a skewed long-channel inverter: 60-93 ns
+  over process, temperature and supply.
+- **The tester pad dumps its charge into the observed node.** The 22 pF on
+  ATEST holds its last level (the meter's time constant is 2.2 ms) and moves
+  V_COMP by 265-287 mV when the observe switch closes (outmux_r9, schematic,
+  three corners), over 1 us to recover. Fix in the tester sequence: in mode
+  00 the source pre-charges the pad to the nominal V_COMP and is taken off
+  before mode 10 (tmode). A fix inside the IP (a buffer pre-charging ATEST
+  during the make delay) is not built.
+- **tmode's mode-10 reading at ss_cold** moved 0.056 mV per 100 ns at the end
+  of a 1.8 us dwell (pre-charge 15 mV off, about 13 kOhm x 22 pF). Fix: the
+  dwell in mode 10 is 2.8 us; a reading that has not settled voids the run.
+
+## Benches
+
+- **A frequency point cost 3.9 min** (3 us of the whole IP at 20 ps steps,
+  sparse solver): 1.5 ms per time point for 170 devices. Fix: 100 ps
+  steps and KLU (frequency within 0.01% of a 20 ps run), settling judged on
+  per-period means, 0.55 us per point from the operating point (settled to
+  0.01% after about 0.2 us at tt).
+- **Settling on the raw waveform** failed on V_CTRL's 1 mV ripple at the
+  clock. Fix: settling is judged on each period's mean (meas::cycle_means).
