@@ -1,5 +1,6 @@
 # cnt_post.tcl: figure of the cnt bench (cnt.txt in $SIGNOFF_DIR: CLK_OUT,
-# TCLK, START, V_CTRL, DONE, COUNT0..13). The counter's gate opens on the
+# TCLK, START, V_CTRL, DONE; the code's bits at the end of the run are the
+# lines 'counter bit K level V' of run.log). The counter's gate opens on the
 # TCLK rising edge 44 cycles after the first one that sees START high (two
 # synchroniser flops, the edge detect, 2 clear and 40 arm cycles, as in
 # rtl/tupclk_counter.sv) and closes 16 cycles later.
@@ -19,11 +20,17 @@ set open [lindex $edges 44]
 set close [lindex $edges 60]
 set tdone [lindex [meas::crossings $t $done 0.5 rise] 0]
 if {$tdone eq ""} {error "cnt: DONE never rose"}
+set fh [open [file join $env(SIGNOFF_DIR) run.log]]
+set log [read $fh]
+close $fh
 set code 0
-for {set k 0} {$k < 14} {incr k} {
-    lassign [meas::read_wrdata $file [expr {5 + $k}]] - bit
-    if {[lindex $bit end] > 0.5} {incr code [expr {1 << $k}]}
+set seen 0
+foreach {- k v} [regexp -all -inline -line {^counter bit (\d+) level (\S+)$} $log] {
+    if {![string is double -strict $v]} {error "cnt: bit $k reads '$v'"}
+    if {$v > 0.5} {incr code [expr {1 << $k}]}
+    incr seen
 }
+if {$seen != 14} {error "cnt: $seen of the 14 code bits in run.log"}
 # V_CTRL's per-period means must have settled (0.1 mV) before the gate opens.
 lassign [meas::cycle_means $t $vctrl [meas::crossings $t $clk $half rise]] mids means
 set s [meas::settled_after $mids $means 0.1e-3 [expr {[lindex $t end] - $open - 40e-9}]]

@@ -11,39 +11,60 @@ namespace eval ::meas {
 # read_wrdata FILE ?COLUMN?: two lists {times values} from a wrdata file;
 # COLUMN counts the saved vectors from 0 (wrdata writes time value pairs).
 proc ::meas::read_wrdata {file {column 0}} {
+    variable cache
     if {![file readable $file]} {
         error "meas: no waveform file $file"
     }
+    set key [list $file [file mtime $file] [file size $file]]
+    if {![info exists cache] || [lindex $cache 0] ne $key} {
+        set cache [list $key [ReadColumns $file]]
+    }
+    set columns [lindex $cache 1]
+    set need [expr {2 * $column + 2}]
+    if {[llength $columns] < $need} {
+        error "meas: $file has [llength $columns] columns, needs $need"
+    }
+    return [list [lindex $columns [expr {2 * $column}]] [lindex $columns [expr {2 * $column + 1}]]]
+}
+
+# ReadColumns FILE: every column of a wrdata file, checked: numeric, the same
+# count on every line, time (the first column) never running backwards.
+proc ::meas::ReadColumns {file} {
     set fh [open $file]
     set text [read $fh]
     close $fh
-    set times {}
-    set values {}
+    set columns {}
+    set width -1
     set n 0
+    set last -1e99
     foreach line [split $text \n] {
         incr n
-        set line [string trim $line]
-        if {$line eq ""} continue
         set words [regexp -all -inline {\S+} $line]
-        set need [expr {2 * $column + 2}]
-        if {[llength $words] < $need} {
-            error "meas: $file line $n has [llength $words] columns, needs $need"
+        if {![llength $words]} continue
+        if {$width < 0} {
+            set width [llength $words]
+            for {set i 0} {$i < $width} {incr i} {lappend columns {}}
+        } elseif {[llength $words] != $width} {
+            error "meas: $file line $n has [llength $words] columns, not $width"
         }
-        set t [lindex $words [expr {2 * $column}]]
-        set v [lindex $words [expr {2 * $column + 1}]]
-        if {![string is double -strict $t] || ![string is double -strict $v]} {
-            error "meas: $file line $n is not numeric: $line"
+        set i 0
+        foreach w $words {
+            if {![string is double -strict $w]} {
+                error "meas: $file line $n is not numeric: [string trim $line]"
+            }
+            lset columns $i end+1 $w
+            incr i
         }
-        if {[llength $times] && $t < [lindex $times end]} {
+        set t [lindex $words 0]
+        if {$t < $last} {
             error "meas: $file line $n: time runs backwards"
         }
-        lappend times $t
-        lappend values $v
+        set last $t
     }
-    if {[llength $times] < 2} {
+    if {$width < 0 || [llength [lindex $columns 0]] < 2} {
         error "meas: $file holds fewer than two points"
     }
-    return [list $times $values]
+    return $columns
 }
 
 # crossings TIMES VALUES LEVEL DIR ?FROM?: linearly interpolated times where

@@ -79,6 +79,43 @@ before a row may be called out of reach.
   Tried: M218 and R201 re-sized twice, tail and mirror widths; ideal load caps
   in place of the MOS ones do not change the ff/tt ratio.
 
+## Attempts at the corner rows (f_run, trim, trim_step, trim_down, drift)
+
+The rows that the core misses over process all come from one cause, the
+ring's frequency and temperature slope moving with process (above). Three
+attempts are recorded so far; none is in the product yet, since none met the
+rows without losing others. All figures are schematic block runs
+(benches/blk/core_codes.sp and core_g.sp, V_ref 1.30 V from a bench source).
+
+1. **Compensation sizing (in the product).** M218 2/1 -> 1/1 with R201
+   19 -> 38.6 kOhm, tails and mirrors re-sized: tt drift at code 32
+   +4.2/+4.7% (-40/85 C), but ss +9.8/-2.6% and ff -3.8/+18.7%; ff_hot
+   74.4 MHz at code 32 (row f_run 35-65 MHz), codes 0-63 span 66-87 MHz.
+2. **A load capacitor that tracks the loads' threshold.** Cause found: the
+   stage never reaches its levels, and its low level rises with the loads'
+   overdrive (OUTP minimum 0.06/0.10/0.17 V at -40/27/85 C, tt; 0.09/0.17/
+   0.30 V, ff), so the swing shrinks at ff and hot while the current stays
+   flat; the pfet_01v8_lvt cap to VREF is inverted over the whole swing and
+   does nothing against it. Change: nfet_01v8 40/1 gate caps to VSS on each
+   output (same device and L as the loads and M218). Result: ff_hot 64.8 MHz
+   (met, no margin), spread 0.921/1.167 at 27 C, ff drift +0.4/+12.5%; but
+   ss drift +12.4/-5.1% (at ss/-40 the swing top, 0.72 V, stays under the
+   cap's Vt, so the cap is all depletion), tt +6.3/+1.1%, and every trim
+   step under 0.5% (span 1.26-1.34). Not taken.
+3. **Blends of the two caps** (pfet_01v8_lvt 15/1 with nfet_01v8 20/1;
+   nfet_01v8 25/1 with nfet_01v8_lvt 20/1): both lie on a straight trade
+   between 1 and 2 (tt +4.6/+3.2%, ss +9.3/-3.4%, ff -2.1/+15.6%, ff_hot
+   69.0 MHz for the first). Not taken.
+
+Next, in order: stop the low level rising with overdrive (a longer L on the
+V_CTRL-gated load device only, sized with the replica, or a clamp on the low
+level); scale the trim ladder about 1.4x with every segment from one unit
+res_high_po (span about 1.5 at every process, monotonic MSB); retarget M218
+together with the ff fix. Mismatch: the 20 mismatch samples at tt trim to
+codes from 0 to the middle and deviate up to +10.3% (trim bench, schematic),
+so the core's mismatch (M218 1/1, the replica pair 8/2) also eats the trim
+range; it is part of the same work.
+
 ## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
 
 - **d2s duty 47.0% at ff/85/1.98:** a plain five-transistor load left the
