@@ -26,8 +26,8 @@ run: setup all
 test: all
 	tclsh tests/all.tcl
 
-# The acceptance check: the whole sign-off, then the open items it does not
-# print itself. Its last line is the verdict; only SIGNOFF PASS is signed off.
+# The acceptance check: the open items that signoff does not print itself,
+# then the whole sign-off. Its last line is the verdict; only SIGNOFF PASS is signed off.
 signoff: all
 	@echo "== signoff/pending (open items; rows are also in signoff's report)"
 	@cat signoff/pending
