@@ -12,11 +12,15 @@ namespace eval ::ipsweep {
     variable vdd 1.8
     # Transient length, measurement window and V_CTRL settling tolerance
     # (per-period means of V_CTRL within tol of the last one over the whole
-    # window: 0.1 mV is 0.05% of frequency). From the operating point the
-    # frequency is within 0.01% of final after about 0.2 us at tt.
-    variable tstop 0.55e-6
-    variable window 0.3e-6
+    # window: 0.1 mV is 0.05% of frequency). From the operating point V_CTRL
+    # settles in 0.08-0.13 us at tt and the frequency is within 0.01% of
+    # final after about 0.2 us.
+    variable tstop 0.45e-6
+    variable window 0.25e-6
     variable tol 0.1e-3
+    # Largest time step: 200 ps reads 0.04% (code 32) and 0.02% (code 0)
+    # below a 100 ps run at tt, and keeps a point near 3 s of one core.
+    variable step 200p
     variable npoint 0
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
@@ -85,6 +89,7 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     variable tstop
     variable window
     variable tol
+    variable step
     variable npoint
     global env
     if {$code < 0 || $code > 63 || $code != int($code)} {
@@ -98,7 +103,7 @@ proc ::ipsweep::point {temp vdd code {s1 0} {s0 0}} {
     cmd "alter vs0 dc=[expr {$s0 * $vdd}]"
     cmd "option temp=$temp"
     set t0 [clock milliseconds]
-    cmd "tran 100p $tstop"
+    cmd "tran $step $tstop"
     set file [file join $env(SIGNOFF_DIR) point.txt]
     file delete $file
     cmd "wrdata $file v(clk) v(xdut.vctrl) v(xdut.vref) v(xdut.vsel)"

@@ -51,9 +51,9 @@ specification's; "missed" rows stand in signoff/pending.
 | psrr (stretch) | >= 20 dB at 1 MHz | 7.2 dB (ldo_psrr, ss_cold) to 11.0 dB (ff_hot) | missed, stretch |
 | startup | +-2% from 5 us | -0.23% worst (startup, ss_cold) | met |
 | ref_start | 0.98-1.02 | 1.0000 (refstart, all corners) | met |
-| observe | +-2 mV | OBSERVE | |
-| force | +-1% | FORCE | |
-| count16 | +-1 count | COUNT16 | |
+| observe | +-2 mV | -0.11 mV worst (tmode, ss_cold) | met |
+| force | +-1% | -0.18% worst (tmode, ss_cold) | met |
+| count16 | +-1 count | -0.81 (tt), +0.02 (ss_cold), +0.82 (ff_hot) (cnt, Verilator in d_cosim) | met |
 | model, long_gate | +-1%, +-1 count | model not built | pending |
 | logic_bench, flow_* | 0 failures, slack >= 0, 0 violations | logic bench and flow not built | pending |
 | duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.95-54.76% (trim, ff_hot worst) | met |
@@ -109,4 +109,26 @@ the design-review records), `signoff sim signoff/tupclk.toml BENCH --corner tt`
 
 ## Cost of a frequency point
 
-COST_TABLE
+A frequency point of the trim and tstep benches is the whole IP (every leaf
+as transistors, schematic) run 0.45 us from its operating point with a small
+.ic offset on one ring node, settled (V_CTRL's per-period means within
+0.1 mV over the last 0.25 us) and measured over that window, at 200 ps
+largest step with KLU, in one ngspice session per corner. Measured with
+benches/blk/ipsweep_r1r7.tcl at tt on an otherwise idle machine: 3.1-3.4 s
+of one core a point (the same points at 100 ps and 0.55 us took 6.3-7.7 s).
+The single-run decks use 100 ps steps.
+
+| bench | runs (corners x samples x codes) | simulated per run | one run, one core |
+|---|---|---|---|
+| clk | 3 | 1.2 us | about 15 s |
+| trim | 3 + 20 mismatch samples at tt | 16 points | about 1 min |
+| tstep | 3 | 64 points | about 3.5 min |
+| startup | 3 x 3 codes (32, 0, 63) | 15 us from a ramp | about 3 min |
+| tmode | 3 | 5.2 us | about 4 min |
+| cnt | 3 | 11.3 us with the counter in d_cosim | about 3 min |
+| ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
+| ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
+
+The whole `signoff run` took 20.6 minutes of wall time on 8 cores (141
+minutes of CPU) in CI's own run of `.ci/run` on a clean clone, before the
+sweep points were cut from 0.55 us at 100 ps to 0.45 us at 200 ps.
