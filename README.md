@@ -28,7 +28,8 @@ signoff/pending). Nothing is drawn yet. This is not a signed-off release.
 
 ## Results
 
-Figures of the whole sign-off run (`signoff run signoff/tupclk.toml`,
+Figures of the whole sign-off run in CI's `.ci/run` on a clean clone
+(`signoff run signoff/tupclk.toml`,
 schematic netlists with estimated wire loads, nothing extracted yet), worst
 over the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot
 (ff, 85 C, 1.98 V) unless a corner is named. The locked limit is the
@@ -40,10 +41,10 @@ specification's; "missed" rows stand in signoff/pending.
 | f_run | 35-65 MHz | 50.61 (ss_cold) to 73.86 MHz (ff_hot) (clk) | missed at ff_hot |
 | duty | 45-55% | 50.0-54.4%, worst 54.36% (clk, ff_hot) | met |
 | idd | <= 0.8 mA at tt | 0.239 mA (clk, tt) | met |
-| trim | +-1% | -0.03% (ss_cold), +0.06% (tt), +6.53% (ff_hot: code 0) (trim) | missed at ff_hot |
+| trim | +-1% | -0.06% (ss_cold, code 45), +0.03% (tt, code 28), +6.51% (ff_hot: code 0) (trim) | missed at ff_hot |
 | trim_step | 0.5-0.8% | 0.42-0.73%, one negative step at ff_hot (tstep) | missed |
-| trim_up | >= 3% | 12.9% (ss_cold) to 48.5% (ff_hot) (tstep) | met |
-| trim_down | >= 3% | 12.7% (tt), 21.4% (ss_cold), -6.5% (ff_hot) (tstep) | missed at ff_hot |
+| trim_up | >= 3% | 12.8% (ss_cold) to 48.5% (ff_hot) (tstep) | met |
+| trim_down | >= 3% | 21.4% (ss_cold) down to -6.5% (ff_hot) (tstep) | missed at ff_hot |
 | drift | +-5% | +5.9% (tt, 85 C), +9.7% (ss_cold, -40 C), +23.1% (ff_hot, 85 C) (trim) | missed |
 | drift_mc (stretch) | +-3%, 20 samples at tt | up to +10.3% (trim, tt samples) | missed, stretch |
 | pm_ldo | >= 45 deg | 79.8 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | met |
@@ -56,7 +57,7 @@ specification's; "missed" rows stand in signoff/pending.
 | count16 | +-1 count | -0.81 (tt), +0.02 (ss_cold), +0.82 (ff_hot) (cnt, Verilator in d_cosim) | met |
 | model, long_gate | +-1%, +-1 count | model not built | pending |
 | logic_bench, flow_* | 0 failures, slack >= 0, 0 violations | logic bench and flow not built | pending |
-| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.95-54.76% (trim, ff_hot worst) | met |
+| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.96-54.76% (trim, ff_hot worst) | met |
 | pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 78.2 deg worst (ldo_ac, ff_hot, code 0) | met |
 | pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 77.5 deg worst (rep_ac, ss_cold, code 0) | met |
 | startup_ends (project) | +-2% at codes 0, 63 | -0.28% worst (startup, ss_cold, code 63) | met |
@@ -129,6 +130,7 @@ The single-run decks use 100 ps steps.
 | ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
 | ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
 
-The whole `signoff run` took 20.6 minutes of wall time on 8 cores (141
-minutes of CPU) in CI's own run of `.ci/run` on a clean clone, before the
-sweep points were cut from 0.55 us at 100 ps to 0.45 us at 200 ps.
+The whole `.ci/run` on a clean clone (set-up, build, tests and the whole
+`signoff run`) took 14.9 minutes of wall time on 8 cores (97 minutes of
+CPU); before the sweep points were cut from 0.55 us at 100 ps to 0.45 us
+at 200 ps it took 20.6 minutes.

@@ -22,7 +22,7 @@ outside sign-off; "signoff sim" means `signoff sim signoff/tupclk.toml BENCH
 | R9 test-mode changes | benches/blk/outmux_r9.sp (tmux with stand-ins for V_COMP 20 kOhm/3 pF, V_ref 200 ohm/10 pF, VSEL a gate + 1 pF, tester on ATEST): all 12 changes, pin skew 0 and 20 ns either way, source sequenced and left connected, at tt, ss_cold, ff_hot; tmode on the whole IP | no forbidden switch closed in any run (make delay 60-93 ns over process, temperature and supply, outmux_r9); switching alone disturbs V_COMP by 0.44-0.77 mV, VSEL 0.67-1.09 mV, V_ref 0.36-0.39 mV; but closing an observe switch dumps the pad's held charge: V_COMP moves 265-287 mV on entering 10 with the pad at 1.3 V, V_ref 80-121 mV on entering 01 with the pad at 0 V; with the source left connected V_COMP moves up to 20 mV and VSEL 36 mV (01 to 11) | switching met; pad charge open: fixed in the tester sequence (pad pre-charged to the nominal V_COMP in mode 00, tmode), no fix inside the IP yet |
 | R10 TG dead zone | benches/blk/outmux_ron.sp, worst TG Ron over 0.5-1.3 V | 13.3 kOhm (ss/-40/1.62, near 0.9 V), 9.8 kOhm (ss/-40/1.98), 4.4 kOhm (ff/85/1.62), 2.9 kOhm (ff/85/1.98), 4.3 kOhm (tt); limit 50 kOhm; tmode observe error -0.11 to -0.02 mV | closed for the schematic |
 | R11 stopped CLK_OUT | tb/tupclk_counter_r11_tb.sv (Icarus, tests/counter.test) | CLK_OUT held low and held high read 0 with DONE on time (102 TCLK cycles), 1 MHz reads 2, 200 MHz on the long gate saturates at 16383, no unknown output; the first run found a stale DONE and COUNT right after START (fixed, see design notes) | closed |
-| R12 CI time | whole-IP frequency point, measured (benches/blk/ipsweep_r1r7.tcl at tt, idle machine); the CI run's own time | 3.1-3.4 s of one core a point (0.45 us from the operating point, 200 ps steps, KLU, one session per corner); the whole signoff run in CI took 20.6 min on 8 cores (141 min of CPU) with the earlier 6-8 s points; table of runs x cost in README | met |
+| R12 CI time | whole-IP frequency point, measured (benches/blk/ipsweep_r1r7.tcl at tt, idle machine); the CI run's own time | 3.1-3.4 s of one core a point (0.45 us from the operating point, 200 ps steps, KLU, one session per corner); the whole .ci/run on a clean clone took 14.9 min on 8 cores (97 min of CPU); 20.6 min with the earlier 6-8 s points; table of runs x cost in README | met |
 | S1 duty, start-up and replica PM at the shipped code | project rows duty_trimmed (trim bench, trimmed code, 9 points), pm_ldo_ends, pm_rep_ends, startup_ends (codes 0 and 63) | duty 49.95-54.76% at the trimmed code over the nine points (trim, worst ff_hot); LDO PM 78.2 deg worst (ldo_ac, ff_hot, code 0); replica PM 77.5 deg worst (rep_ac, ss_cold, code 0); start-up error -0.28% worst (startup, ss_cold, code 63) | fixed: rows added, met on the schematic |
 | S2 a long START clears the count during its gate | counter starts on START's sampled rising edge, clears with an internal registered pulse, opens the gate only after the clear's release has crossed; R11 bench holds START 4 cycles and until DONE | both read 80 at 50 MHz | fixed |
 | S3 force sequence lets VSEL droop through the meter | tmode follows the corrected sequence: read V_COMP in mode 10, set and connect the source there, then enter 11 (leaving through 10 before disconnecting is the datasheet's order; tmode ends in 11) | force_err_pct -0.08% (tt), -0.18% (ss_cold) (tmode, schematic) | fixed in the sequence |
