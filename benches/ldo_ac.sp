@@ -20,22 +20,9 @@ xref vdd 0 vbg ibldo ibrep tupclk_bmref
 xldo vdd 0 vbg ibldo vref fb fbg tupclk_ldo_lg
 vti fb fbg dc 0 ac 1
 iti 0 fb dc 0 ac 0
-* ---- the LDO's load as in the IP: the oscillator core at .param code (32;
-* rows at the ends of the trim range set 0 and 63: the top code is the
-* largest load), the test mux in normal mode with the tester on ATEST, and
-* the converter on the ring's outputs ----
+* the LDO's load as in the IP, at the trim code below
 .param code=32
-.include trim_pins.spice
-.include ../spice/tupclk_core.spice
-xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ibrep op on vctrl vbp tupclk_core
-xmux vdd 0 vref ts1 ts0 vcomp vsel atest tupclk_tmux
-rs1 ts1 0 1k
-rs0 ts0 0 1k
-cpad atest 0 2p
-rmeter atest 0 100meg
-cmeter atest 0 20p
-xd2s vdd 0 op on clk tupclk_d2s
-cclk clk 0 50f
+.include ldo_load.spice
 .control
 op
 let iload = -i(vsup)

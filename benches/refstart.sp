@@ -5,7 +5,8 @@
 * the core's typical draw (300 uA, res_high_po) and about 2 pF.
 * ratio = IB_REP 5 us after the 100 us ramp reached full value over IB_REP 5 us
 * after the 1 us ramp did. Settling: each current is also taken 1 us earlier
-* (4 us after), settle1_pct / settle2_pct = its change over that last 1 us.
+* (4 us after), settle1_pct / settle2_pct = its change over that last 1 us;
+* a change of 0.1% or more voids the run, so no ratio is judged unsettled.
 * startup_pct = the start-up injector's (MS3) current over the core branch
 * current (2 x IB_LDO is IB_REP; branch = IB_REP / 2) at the end of each run.
 *
@@ -50,7 +51,12 @@ if i1b > 0
         let settle1_pct = 100 * (i1b - i1a) / i1b
         let settle2_pct = 100 * (i2b - i2a) / i2b
         let startup_pct = 100 * max(abs(s1) / (i1b / 2), abs(s2) / (i2b / 2))
-        print ratio ib_rep_ua settle1_pct settle2_pct startup_pct
+        if abs(settle1_pct) lt 0.1 and abs(settle2_pct) lt 0.1
+          print ratio ib_rep_ua settle1_pct settle2_pct startup_pct
+        else
+          echo "Error: a reference current moved 0.1% or more over its last 1 us (the run is void)"
+          print settle1_pct settle2_pct
+        end
       end
     end
   end

@@ -49,7 +49,7 @@ specification's; "missed" rows stand in signoff/pending.
 | drift_mc (stretch) | +-3%, 20 samples at tt | up to +10.3% (trim, tt samples) | missed, stretch |
 | pm_ldo | >= 45 deg | 79.8 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | met |
 | pm_rep | >= 45 deg | 77.7 deg worst (rep_ac, ss_cold) | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 7.2 dB (ldo_psrr, ss_cold) to 11.0 dB (ff_hot) | missed, stretch |
+| psrr (stretch) | >= 20 dB at 1 MHz | 7.6 dB (ss_cold), 9.2 dB (tt), 11.0 dB (ff_hot) (ldo_psrr with the IP's own load, signoff sim after the CI run) | missed, stretch |
 | startup | +-2% from 5 us | -0.23% worst (startup, ss_cold) | met |
 | ref_start | 0.98-1.02 | 1.0000 (refstart, all corners) | met |
 | observe | +-2 mV | -0.11 mV worst (tmode, ss_cold) | met |

@@ -46,8 +46,9 @@ before a row may be called out of reach.
   `make loop` writes a copy of the very LDO netlist with M1's gate as a port,
   and ldo_ac puts a Tian probe there (tt 71.7/90.3/90.2 deg at 50/300/500 uA
   stand-in loads, matching a probe in a flattened copy).
-- **Supply rejection at 1 MHz is 7-11 dB** (ldo_psrr, schematic, three
-  corners) against the 20 dB stretch row; not worked on yet.
+- **Supply rejection at 1 MHz is 7.6-11.0 dB** (ldo_psrr with the IP's own
+  load, schematic, three corners) against the 20 dB stretch row; not worked
+  on yet.
 
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
 
@@ -137,6 +138,33 @@ range; it is part of the same work.
   dwell in mode 10 is 2.8 us; a reading that has not settled voids the run.
 
 ## Benches
+
+- **ldo_psrr ran on a stand-in load** (kit resistors and a MIM cap) after
+  ldo_ac had moved to the IP's own load; the bench table asks for the real
+  load in both. Fix: both include benches/ldo_load.spice (core, test mux and
+  converter at the deck's trim code).
+- **refstart printed its ratio whether or not the currents had settled**
+  (it printed the settling but did not judge it). Fix: a change of 0.1% or
+  more over the last 1 us voids the run.
+- **tmode printed one obs_err_mv instead of two at ss_cold** when the mode-10
+  reading had not settled, and signoff judged the row on the value it had.
+  Fix: an unsettled reading or frequency now prints an ngspice error, which
+  voids the run.
+- **cnt read no code:** DONE rises about 101 TCLK cycles after START, and
+  START at 1.5 us put it past the 10.5 us run. Fix: START at 0.6 us, 11.3 us
+  run; the post fails when DONE never rises.
+- **The trim and tstep commands got only one cell's netlist** from
+  $SIGNOFF_NETLIST (the bench's `cell`). Fix: `cell` lists every leaf.
+- **ipsweep looked for the fixture beside the calling script** (Tcl's
+  `info script` inside a proc). Fix: the folder is taken when the library is
+  sourced.
+- **`make blk VDD=1.62` without TEMP ran at 1.62 C:** kit_header.tcl's
+  arguments are positional. Fix: the Makefile passes `-` for a default.
+  Block runs made that way were re-run with the temperature given or are not
+  cited.
+- **Post scripts took minutes** on 15 us records (a mean per period by a
+  full pass each, the whole file re-read per column). Fix: one running
+  integral, one read per file.
 
 - **A frequency point cost 3.9 min** (3 us of the whole IP at 20 ps steps,
   sparse solver): 1.5 ms per time point for 170 devices. Fix: 100 ps

@@ -12,7 +12,7 @@ outside sign-off; "signoff sim" means `signoff sim signoff/tupclk.toml BENCH
 |---|---|---|---|
 | R1 trim switches gated from VDD | benches/blk/ipsweep_r1r7.tcl (whole IP, schematic): f at codes 0, 32, 63 against VDD 1.62/1.8/1.98 V at ss_cold (-40 C) and ff_hot (85 C) | largest change from 1.8 V: -0.017% (ss_cold, code 63), -0.024% (ff_hot, code 0 and 32); switches are pfet_01v8_lvt at R201's V_ref end, driven from V_ref | closed for the schematic |
 | R2 LDO dropout at ss/-40/1.62 | benches/blk/refldo_r2.sp at ss_cold, tt, ff_hot, 0.49-0.61 mA load | dropout (V_ref 3 mV below its 1.8 V value) 0.119 V at ss_cold, 0.132 V tt, 0.157 V ff_hot (limit 0.22 V); line 1.6 mV over 1.62-1.98 V at ss_cold; V_ref at its own +1.6% there (the +2% case not run) | closed for the schematic; +2% case open |
-| R2 PM at 1.62 V | ldo_ac (Tian probe on the loop copy) at VDD 1.62 V, tt and ff_hot | 77.7 / 96.8 / 93.3 deg at 50 / 300 / 500 uA stand-in loads (tt), 65.1-89.5 deg (ff, 85 C) | met |
+| R2 PM at 1.62 V | ldo_ac (Tian probe on the loop copy, the IP's own load) by `signoff sim ... ldo_ac --at vdd=1.62` at tt and ff_hot (ss_cold runs at 1.62 V already), codes 32, 0, 63 | tt 97.1 / 95.7 / 98.6 deg; ff_hot (85 C) 86.4 / 84.6 / 88.3 deg; ss_cold (1.62 V, -40 C) in the CI signoff run: 105.2 / 107.5 / 102.1 deg | met |
 | R3 V_ref slope and process accuracy | benches/blk/refldo_r3.sp, -40/27/85 C at tt, ss (1.62 V), ff (1.98 V), 300 uA | tt 1.3045/1.3004/1.3079 V; ss 1.3213/1.3163/1.3225 V; ff 1.2903/1.2876/1.2971 V: bowed, ends 3-9.5 mV above 27 C; corners agree within about +-1.2 mV (-40 C) and +-1.7 mV (85 C) | spread met; the bow (about 0.6% of f) open for the corner work |
 | R4 frequency law and compensation sign | benches/blk/core_g.sp, g(V_CTRL, T) with VSEL forced, at tt, ss_cold, ff_hot | target dV_COMP/dT -0.170 (tt), -0.067 (ss), -0.409 (ff) mV/K; the cell gives -0.151, -0.177, -0.103 mV/K; dln f/dV_CTRL 6.1/6.7/5.5 per V. The target is negative at every corner, against the plan's positive estimate | tt close; process dependence of the target open (see signoff/pending) |
 | R5 crossing headroom | benches/blk/core_cross.sp, VDD 1.62 V, code 32 | tail V_SD at the crossing 368 mV (ss/-40, V_ref 1.27), 387 mV (ss, 1.30), 429 mV (ff/85, 1.27), 450 mV (ff, 1.30); least over a period 359 mV | closed for the schematic |
