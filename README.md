@@ -64,7 +64,7 @@ specification's; "missed" rows stand in signoff/pending.
 
 What the corners show: the ring's frequency and its temperature slope move
 with process more than the plan's budget (untrimmed spread at 27 C about 0.90
-to 1.22 against 0.84-1.16), so ff_hot runs 74 MHz at code 32 and cannot be
+to 1.22 against 0.84-1.16, benches/blk/core_codes.sp block runs, schematic), so ff_hot runs 74 MHz at code 32 and cannot be
 trimmed down to 50 MHz, and the drift after trim is met at no corner. The
 cause and three recorded attempts are in docs/design-notes.md; this is the
 work of the corner issue.
