@@ -28,7 +28,8 @@ before a row may be called out of reach.
 - **VBG line sensitivity 29 mV/V** in the plain beta multiplier: MN2's drain
   followed VDD, and drain-induced barrier lowering in weak inversion moved the
   current; a longer L only reached 20 mV/V. Fix: MN2 cascoded from a tap on
-  R2, every PMOS output cascoded: 1.8 mV/V (tt, schematic, scratch run).
+  R2, every PMOS output cascoded: 1.8 mV/V at tt, 2.2 mV/V at ss_cold,
+  1.6 mV/V at ff_hot (block run benches/blk/bmref_line.sp, schematic).
 
 ## Regulator (xschem/tupclk_ldo.sch)
 
@@ -173,3 +174,13 @@ range; it is part of the same work.
   0.01% after about 0.2 us at tt).
 - **Settling on the raw waveform** failed on V_CTRL's 1 mV ripple at the
   clock. Fix: settling is judged on each period's mean (meas::cycle_means).
+
+## CI (.ci/run)
+
+- **CI failed on an OPEN sign-off.** The script's `case` compared the whole
+  verdict line ("SIGNOFF OPEN tupclk (not signed off): ...") with the bare
+  words "SIGNOFF OPEN", matched nothing and exited 1 after a run that had
+  passed every test. Fix: the patterns end in a space and `*`, so PASS and
+  OPEN lines match and PARTIAL, FAIL, ERROR or no verdict still fail. Seen by
+  running .ci/run on a clean clone with CI=true, an empty HOME and no input,
+  then reading its exit code.
