@@ -6,7 +6,8 @@ S {}
 E {}
 T {tupclk_bmref: beta-multiplier MOS reference with start-up, on VDD.
 Core: MN1 (diode) and MN2 (8 x MN1, on R1) in weak inversion, so
-  I = n Ut ln(8) / R1, about 2.0 uA a branch at tt 27 C (1.8 uA to 2.3 uA over -40..85 C).
+  I = n Ut ln(8) / R1, about 2.0 uA a branch at tt 27 C (1.7 uA to 2.3 uA over -40..85 C:
+  IB_REP / 2 in the refldo_r3 block run, schematic).
 VBG = Vgs(MN3 at I) + I (R2A + R2B) = Vgs3 + (12/4) n Ut ln(8):
   the slope is set by the resistor ratio R2/R1 (12 units over 4) and the size ratio 8,
   not by uCox*R; R1's value moves I, and Vgs3 only by n Ut ln(dI/I).
@@ -14,7 +15,8 @@ VBG = Vgs(MN3 at I) + I (R2A + R2B) = Vgs3 + (12/4) n Ut ln(8):
   0.792 V at ss -40 C, 0.777 V at ff 85 C.
 Line: MN2 is cascoded by MNC2 (gate at the R2 tap VBNC) and every PMOS output by
   a cascode (gate VBPC), so no drain that sets I or VBG follows VDD:
-  VBG moves about 2 mV/V over 1.62-1.98 V at tt (budget 3 mV/V).
+  VBG moves 1.8 mV/V over 1.62-1.98 V at tt, 2.2 mV/V at ss_cold (block run
+  bmref_line, schematic; budget 3 mV/V).
 Outputs: IB_REP = 2 x I, 4.0 uA at tt, sourced (PMOS cascode mirror from VDD)
   into the replica's nfet diode; compliance: stays in saturation down to
   VDD - 0.35 V, i.e. to >= 1.27 V at 1.62 V, and to 1.0 V at 1.8 V or more.
@@ -38,9 +40,9 @@ MP1-MP6, MP4 (x2): pfet_01v8_lvt W=8 L=4, 0.5 uA per square: weak inversion,
   L=4 for matching of the mirror ratios that set IB_REP and VBG.
 MC1-MC5: pfet_01v8_lvt W=8 L=1 cascodes, gate at VBPC = VBP6 - I RP (0.2 V below VBP).
 MN1, MN3, MN6: nfet_01v8 W=10 L=1, 0.2 uA per square: weak inversion.
-MN2: nfet_01v8 W=80 L=1 nf=8, 8 unit fingers of MN1: dVgs = n Ut ln 8, about 75 mV.
+MN2: nfet_01v8 W=80 L=1 nf=8, 8 unit fingers of MN1: dVgs = n Ut ln 8, about 69 mV at tt (I x R1).
 MNC2: nfet_01v8 W=80 L=1 nf=8: cascode of MN2 at low density, gate at the R2 tap.
-R1: res_high_po W=0.69 L=72 (4 units of 18), about 37 kOhm: I = 75 mV / 37 kOhm.
+R1: res_high_po W=0.69 L=72 (4 units of 18), about 34 kOhm at tt: I = 69 mV / 34 kOhm.
 R2A + R2B: W=0.69 L=36 + L=180 (12 units): ratio 3 to R1 sets VBG's slope near 0.
   The tap VBNC sits 10 units (0.19 V) above Vgs3: cascode bias for MNC2.
 RP: W=0.69 L=180, about 0.2 V at I: VBPC below VBP6.

@@ -31,7 +31,8 @@ M1, M2: nfet_01v8_lvt W=20 L=2: weak inversion at 4 uA (gm about 110 uS); lvt so
   the tail keeps 0.23 V at VBG = 0.79 V, ss -40 C; L=2 for gain and offset.
 MP1, MP2: pfet_01v8_lvt W=8 L=2: 0.5 uA per square, near MPASS's density at 0.3 mA,
   so that G sits near D1 at the core's load.
-MPASS: pfet_01v8_lvt W=300 L=1 nf=30: 0.5 mA with Vsd <= 0.22 V at ss -40 C;
+MPASS: pfet_01v8_lvt W=300 L=1 nf=30: 0.5 mA within the 0.22 V dropout budget at
+  ss -40 C (0.12 V in the refldo_r2 block run);
   L=1 for output resistance (loop gain about 50 dB).
 Cc: cap_mim_m3_1 W=30 L=30, about 1.9 pF: sets the unity-gain frequency with gm(M2).
 MZ, MZN: W=1 L=0.5 each: nulling resistor, a few kOhm.

@@ -13,8 +13,8 @@ is off with its gate 0.3-0.7 V above its well and the NMOS has the full VDD
 drive at 0.5 V. Small devices: Ron well below 50 kOhm while the charge
 injected onto VSEL stays small.
 Decoder on VDD, one make delay per switch: EN = D AND delayed(D), the delay
-an RC of res_high_po (150 kOhm) into a nfet_01v8 gate cap (W/L 10/10) read
-by a long-channel inverter; MD discharges X at once when D falls. A switch
+an RC of res_high_po (240 kOhm, W 0.35 L 240) into a nfet_01v8 gate cap (W/L
+10/10) read by a skewed long-channel inverter; MD discharges X at once when D falls. A switch
 whose decode falls opens within a gate delay; a switch closes only after its
 decode has held for the make delay, so a pin skew of 20 ns never closes the
 switch of an in-between mode. A switch closed in both the old and the new
