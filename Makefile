@@ -14,7 +14,7 @@ help:
 	@echo "make cosim     the counter as a d_cosim library (Verilator)"
 	@echo "make all       everything built from source"
 
-all: netlist loop cosim
+all: netlist loop cosim core-netlist
 
 setup:
 	bash scripts/setup.sh
@@ -31,6 +31,7 @@ test: all
 signoff: all
 	@echo "== signoff/pending (open items; rows are also in signoff's report)"
 	@cat signoff/pending
+	signoff run signoff/tupclk_core.toml
 	signoff run signoff/tupclk.toml
 
 check: setup all test signoff
@@ -48,6 +49,18 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# The core's schematic as one file, for signoff/tupclk_core.toml (the core
+# alone, kind analog): its three leaves, then the ring and core levels with
+# their .include lines dropped, since the leaves and the ring come first.
+CORE_LEAVES := build/xschem/tupclk_comp.spice build/xschem/tupclk_replica.spice build/xschem/tupclk_dcell.spice
+.PHONY: core-netlist
+core-netlist: build/core/tupclk_core.spice
+build/core/tupclk_core.spice: $(CORE_LEAVES) spice/tupclk_ring.spice spice/tupclk_core.spice
+	@mkdir -p build/core
+	{ echo '* tupclk_core, flattened into one file by make core-netlist (generated)'; \
+	  cat $(CORE_LEAVES); grep -vi '^\.include' spice/tupclk_ring.spice; \
+	  grep -vi '^\.include' spice/tupclk_core.spice; } >$@
 
 # Block runs outside sign-off (design-review records, block characterisation):
 #   make blk DECK=benches/blk/NAME.sp CORNER=tt [TEMP=..] [VDD=..]
