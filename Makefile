@@ -80,6 +80,15 @@ blk: netlist
 	    if [ $$rc -ne 0 ] || grep -qiE '^(error|fatal)|timestep too small|simulation\(s\) aborted' $(BLKDIR)/run.log; then \
 	    echo "block run failed: $(BLKDIR)/run.log"; exit 1; fi
 
+# Sweeps and records outside CI (results recorded in docs/design-notes.md):
+#   make crossings   each block's shortest bench at the crossing corners
+#   make conv        the whole-IP frequency point against reltol and step
+.PHONY: crossings conv
+crossings: netlist loop
+	tclsh benches/crossings/run.tcl
+conv: netlist
+	for c in tt ss_cold ff_hot; do tclsh benches/blk/conv.tcl $$c 32 & done; wait
+
 # The counter for ngspice's d_cosim, compiled by ngspice's own vlnggen script
 # (Verilator, -Os, no -march=native). The library is named after the .v file.
 RTL := rtl/tupclk_counter.sv
