@@ -31,6 +31,36 @@ before a row may be called out of reach.
   R2, every PMOS output cascoded: 1.8 mV/V at tt, 2.2 mV/V at ss_cold,
   1.6 mV/V at ff_hot (block run benches/blk/bmref_line.sp, schematic).
 
+- **V_ref bowed +4/+7.6 mV at -40/85 C (tt), 3-9.5 mV over the corners**
+  (refldo_r3, first reference). Cause, from operating points at
+  -40/-10/27/55/85 C at the three corners (benches/blk/refldo_t5.sp): the
+  bow is VBG's, not the LDO's (V_ref/VBG and the loop's offset are straight
+  within 0.01 uV/K^2); VBG curved +0.93 uV/K^2 at tt, half from Vgs3 of the
+  moderately inverted MN3 (+0.46), half from dVgs's own curvature times the
+  ratio 3 (+0.47), heaviest at the cold end. Since the row compares the ends
+  with 27 C, no linear re-centring brings both ends in. Fix: deeper weak
+  inversion (MN1, MN6 80/1; MN2 640/1; MN3 320/0.25), which straightens
+  dVgs and Vgs3; part of R1 in res_generic_nd (R2/R1 falls about 180
+  ppm/K and bends the PTAT term down); a correction device MX (nfet_01v8
+  25/4 at VG3 into the cascode tap) that lowers VBG most at the cold end;
+  R2B re-centred. Result: V_ref within 0.36 mV of its 27 C value at -40 and
+  85 C at all three corners (vref_t, schematic). Left open: the locked
+  corners move the ndiffusion and poly resistors together; R1N alone 10 %
+  off moves the ends about 3.5 mV (tt, block run), so the fix leans on the
+  two kinds tracking. The VBG line rose to 2.20/2.79/1.96 mV/V (tt/
+  ss_cold/ff_hot, bmref_line) against the 3 mV/V budget.
+- **The wider core stopped starting** at ss_cold (30 nA, VBNC near 0.1 V,
+  PMOS cascodes off). Fix: MS4 (VDD to VBNC) and MS5 (VBPC to VSS), both
+  gated by the start-up node X.
+- **A false operating point** at 0.16 uA with X low (ss, 85 C, found by an
+  op) once MS2 was a full copy of MN1. Fix: MS2 at half size.
+- **A x16 core settled too slowly** (about 15 pF on VBN missed refstart's
+  0.1 % by 5 us). Fix: x8.
+- **Kit, for block runs:** res_generic_pd gives quantised values against
+  temperature in ngspice and res_iso_pw a jagged curve; the diffusion
+  models' tref is ignored; `option temp` set before `reset` is lost (set it
+  after).
+
 ## Regulator (xschem/tupclk_ldo.sch)
 
 - **Nulling pfet off at ss/-40/1.62, 0.5 mA.** Its gate-to-VSS device saw the
