@@ -13,6 +13,12 @@ help:
 	@echo "make netlist   xschem leaves to build/xschem/*.spice"
 	@echo "make cosim     the counter as a d_cosim library (Verilator)"
 	@echo "make all       everything built from source"
+	@echo "make blk DECK=benches/blk/NAME.sp CORNER=tt   one block run (design records)"
+	@echo "make score     the ring/cell co-design score table (outside CI)"
+	@echo "make repmc     the replica's and cell's mismatch, DC (outside CI)"
+	@echo "make crossings each block's shortest bench at the crossing corners (outside CI)"
+	@echo "make conv      the frequency against reltol and time step (outside CI)"
+	@echo "make comp-sch  re-write the generated compensation cell schematic"
 
 all: netlist loop cosim core-netlist
 
@@ -83,7 +89,17 @@ blk: netlist
 # Sweeps and records outside CI (results recorded in docs/design-notes.md):
 #   make crossings   each block's shortest bench at the crossing corners
 #   make conv        the whole-IP frequency point against reltol and step
-.PHONY: crossings conv
+#   make score       the ring/cell co-design score table of the product core
+#                    (CAND=build/sweep/NAME.tcl for a candidate of core_cand.tcl)
+#   make repmc       the replica's and cell's mismatch, 40 kit samples (DC)
+#   make comp-sch    re-writes xschem/tupclk_comp.sch from scripts/gen_comp.tcl
+.PHONY: crossings conv score repmc comp-sch
+score: netlist
+	tclsh benches/blk/core_score.tcl $(or $(CAND),product)
+repmc: netlist
+	tclsh benches/blk/rep_mc.tcl 40 tt
+comp-sch:
+	tclsh scripts/gen_comp.tcl
 crossings: netlist loop
 	tclsh benches/crossings/run.tcl
 conv: netlist

@@ -22,7 +22,7 @@ rt2 0 t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
 xrsel vcomp vsel 0 sky130_fd_pr__res_high_po W=0.69 L=6
-xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp tupclk_core
+xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp vdd tupclk_core
 * converter input stand-in: kit MOS gates, about 8 fF on each output
 xln1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,7 +6,7 @@
 * Nodes: vdd, vref, ibrep, and 0.
 .include trim_pins.spice
 .include ../spice/tupclk_core.spice
-xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ibrep op on vctrl vbp tupclk_core
+xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ibrep op on vctrl vbp vdd tupclk_core
 xmux vdd 0 vref ts1 ts0 vcomp vsel atest tupclk_tmux
 rs1 ts1 0 1k
 rs0 ts0 0 1k

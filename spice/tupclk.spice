@@ -8,7 +8,7 @@
 .subckt tupclk VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSEL1 TSEL0 ATEST CLK_OUT
 xbm   VDD VSS VBG IBL IBR tupclk_bmref
 xldo  VDD VSS VBG IBL VREF tupclk_ldo
-xcore VREF VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOMP VSEL IBR OP ON VCTRL VBP tupclk_core
+xcore VREF VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOMP VSEL IBR OP ON VCTRL VBP VDD tupclk_core
 xmux  VDD VSS VREF TSEL1 TSEL0 VCOMP VSEL ATEST tupclk_tmux
 xd2s  VDD VSS OP ON CLK_OUT tupclk_d2s
 * estimated wire loads between blocks (about 0.2 fF/um of metal 1-2):

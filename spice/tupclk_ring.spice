@@ -1,9 +1,13 @@
 * tupclk_ring: three tupclk_dcell stages, outputs crossed once (stage 3's
 * OUTP feeds stage 1's INN and its OUTN stage 1's INP); each stage is
 * non-inverting, the crossing makes the loop inverting. 3.33 ns a stage at
-* 50 MHz. Start-up: the balanced state (OUTP = OUTN in every stage) is
-* unstable, and the ring starts from a 1 us VREF ramp with no kick or .ic
-* (block runs core_codes, core_g, core_cross at tt, ss_cold and ff_hot).
+* 50 MHz, reached at VSEL 0.7226 (ff) to 0.7805 V (ss) at 27 C
+* (benches/blk/core_score.tcl). The stage does not settle (R18): swing of
+* each output 0.03-0.71 V at tt, 27 C; differential duty 0.500-0.501.
+* Ring and replica together 129-134 uA at the trimmed points.
+* Start-up: the balanced state (OUTP = OUTN in every stage) is unstable, and
+* the ring starts from a 1 us VREF ramp with no kick or .ic (every point of
+* core_score, core_itail and core_cross_vsel at tt, ss_cold and ff_hot).
 * The designed asymmetry that gives the ramp a differential component is
 * the longer route on the last stage's OUTP (C13 = 2 fF more than C14).
 * Hand-written.

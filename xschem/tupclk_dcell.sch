@@ -5,20 +5,27 @@ V {}
 S {}
 E {}
 T {tupclk_dcell: one delay stage of the three-stage differential ring.
-pfet_01v8_lvt pair (weak inversion, each device in its own n-well tied to
-the common source, so no body effect eats the crossing headroom) steered by
-the previous stage; pfet_01v8_lvt tail from VREF biased by VBP (replica).
-Symmetric NMOS loads to VSS: a diode and a device gated by VCTRL on each
-side, nfet_01v8 L=1 as M218. Swing 0 to about V_CTRL. Node cap: the pair's
-gate, the loads' gates and a pfet_01v8_lvt MOS cap (thin oxide, no MIM).
-Tail current 4 x (load at V_CTRL) = about 40 uA at tt, V_CTRL 0.90 V.
+pfet_01v8_lvt pair (each device in its own n-well tied to the common source,
+so no body effect eats the crossing headroom) steered by the previous stage;
+long pfet_01v8_lvt tail from VREF biased by VBP (replica). Symmetric NMOS
+loads to VSS, a diode and a VCTRL-gated device on each side, each of six
+units of the core's one nfet_01v8 unit (W/L 1/1, the unit of M218). The stage
+does not settle (R18): each output ramps at about I_tail/(2C) and turns at
+the loads' soft limits; swing 0.03-0.71 V at tt, 27 C. Node cap: the pair's
+and loads' gates and an nfet_01v8 gate cap to VSS (no MIM).
+Sizes chosen by the core sweep (benches/blk/core_score.tcl, three rounds,
+design notes), scored at each corner's trimmed point: the ring's needed
+V_COMP slope against the cell's (M218 4 x 1/1 against one res_high_po) within
++0.023/-0.015 mV/K at tt, ss_cold and ff_hot (row +-0.04).
+Current: tail about 38 uA at tt (ring and replica 132 uA at VSEL 0.751 V).
 Worst stack (design review R5), the crossing: both gates near V_CTRL/2,
-V_ref >= V_CTRL/2 + Vsg,lvt(I/2) + Vsd,sat(tail). Block run core_cross,
-code 32, VDD 1.62: ss/-40, V_ref 1.27 V: gates 0.37 V, Vsg 0.55 V, tail VSD
-368 mV at the crossing (359 mV least over a period; VSD,sat about 0.1 V);
-V_ref 1.30 V: 387 mV. ff/85, V_ref 1.27 V: 429 mV (397 mV least).
-Swing at ss/-40: 0.05 to 0.78 V with V_CTRL 0.91 V (the levels are not
-reached in 3.33 ns: the stage is load-RC limited, see the design notes).} 40 -560 0 0 0.3 0.3 {}
+V_ref >= V_CTRL/2 + Vsg,lvt(I/2) + Vsd,sat(tail). Block run
+core_cross_vsel, VDD 1.62, VSEL at the corner's trimmed value; V_ref 1.30/1.27 V:
+ss/-40: gates 0.49 V at the crossing, Vsg 0.69 V, tail VSD 121/102 mV
+(replica tail 358/328 mV); tt/27 (1.8 V) 268/241 mV; ff/85 410/380 mV.
+At ss/-40 the tail sits at its weak-inversion VSD,sat (about 0.1 V) at each
+crossing: the stack does not close there (open, design notes); f moves
+-0.13% per 10 mV of V_ref at that point, +0.02% at tt and ff.} 40 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VREF}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -330 0 0 {name=p3 lab=INP}
@@ -27,57 +34,69 @@ C {opin.sym} -240 -330 0 0 {name=p5 lab=OUTP}
 C {opin.sym} -240 -300 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -300 -260 0 0 {name=p7 lab=VCTRL}
 C {ipin.sym} -300 -230 0 0 {name=p8 lab=VBP}
-T {tail: W/L 40/1 nf=8, VSD,sat about 0.1 V at 40 uA, Vsg about 0.8 V at ss/-40;
-L=1 for output resistance against VREF} 180 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MT L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail: pfet_01v8_lvt W/L 96/2 nf=24, 24 fingers of 4/2 against the replica
+tail's 16 (loads 6 units against 4); L=2 for the replica's current at the crossing too (R14), about
+37 uA at tt; wide, so VSD,sat is the weak-inversion 0.1 V. core_itail:
+I_tail/(3 I_CO) at the crossing 0.97/0.99/1.01 (ff, -40/27/85 C), but
+0.90-0.99 (tt) and 0.73-0.96 (ss): the crossing stack, see above} 180 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MT L=2 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -170 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 220 -200 0 1 {name=l4 lab=VREF}
-T {pair: W/L 20/0.35 nf=2, 1 uA/um at 20 uA each: weak inversion,
-full steering in 4 n Ut; its gate cap is part of the node cap} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=M1 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair: pfet_01v8_lvt W/L 3.5/0.35, each in its own well at CS: narrow, so it
+steers only partly; its width is the lever on the hot half of the need at ff
+(core_score sweep: 3 -> 3.5 -> 4 um moved ff's 27..85 C need -0.05 mV/K a step)} 0 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=M1 L=0.35 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=CS}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=OUTN}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=CS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.35 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=CS}
-T {symmetric loads: nfet_01v8 W/L 2/1 (L as M218), diode plus
-V_CTRL-gated device; each carries 10 uA at V_CTRL 0.90 V, tt} 0 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {symmetric loads, each side a diode and a VCTRL-gated device of 6 units each
+(mult=6: six unit devices drawn side by side, one instance here; the kit's
+mismatch scales with 1/sqrt(mult), as for six): the unit is nfet_01v8 W/L 1/1
+nf=1, the same as M218 (4 units) and the replica's loads (1 unit each),
+ratios by count (R14). Six units set the
+loads' overdrive at 50 MHz (VSEL 0.72-0.78 V at the three corners), where
+the cell's slope (-0.41 to -0.47 mV/K) meets the ring's need} 0 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MDN L=1 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} -20 250 0 0 {name=l14 lab=OUTN}
 C {lab_pin.sym} 20 280 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 150 250 0 0 {name=M4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 170 220 0 1 {name=l17 lab=OUTN}
-C {lab_pin.sym} 130 250 0 0 {name=l18 lab=VCTRL}
-C {lab_pin.sym} 170 280 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 170 250 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=l21 lab=OUTP}
-C {lab_pin.sym} 280 250 0 0 {name=l22 lab=VCTRL}
-C {lab_pin.sym} 320 280 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 320 250 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 250 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 220 0 1 {name=l25 lab=OUTP}
-C {lab_pin.sym} 430 250 0 0 {name=l26 lab=OUTP}
-C {lab_pin.sym} 470 280 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 470 250 0 1 {name=l28 lab=VSS}
-T {node cap: pfet_01v8_lvt W/L 30/1 gate on the output, S/D/well at VREF:
-inverted over the low half of the swing, where the crossing is decided;
-sized with the pair's and loads' gates for 3.33 ns a stage (50 MHz, tt)} 600 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 250 0 0 {name=MC1 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 670 220 0 1 {name=l29 lab=VREF}
-C {lab_pin.sym} 630 250 0 0 {name=l30 lab=OUTP}
-C {lab_pin.sym} 670 280 0 1 {name=l31 lab=VREF}
-C {lab_pin.sym} 670 250 0 1 {name=l32 lab=VREF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 250 0 0 {name=MC2 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 220 0 1 {name=l33 lab=VREF}
-C {lab_pin.sym} 780 250 0 0 {name=l34 lab=OUTN}
-C {lab_pin.sym} 820 280 0 1 {name=l35 lab=VREF}
-C {lab_pin.sym} 820 250 0 1 {name=l36 lab=VREF}
+C {sky130_fd_pr/nfet_01v8.sym} 0 370 0 0 {name=MGN L=1 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 340 0 1 {name=l37 lab=OUTN}
+C {lab_pin.sym} -20 370 0 0 {name=l38 lab=VCTRL}
+C {lab_pin.sym} 20 400 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 20 370 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 490 0 0 {name=MGP L=1 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 460 0 1 {name=l61 lab=OUTP}
+C {lab_pin.sym} -20 490 0 0 {name=l62 lab=VCTRL}
+C {lab_pin.sym} 20 520 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 20 490 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 610 0 0 {name=MDP L=1 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 580 0 1 {name=l85 lab=OUTP}
+C {lab_pin.sym} -20 610 0 0 {name=l86 lab=OUTP}
+C {lab_pin.sym} 20 640 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 20 610 0 1 {name=l88 lab=VSS}
+T {node cap: nfet_01v8 W/L 35/1 gate to VSS on each output (thin oxide, no
+MIM). Used for its temperature term: over the 27 C swing it holds
+141.5/154.8/165.5 fF (tt, -40/27/85 C) and the same within 1% at ss and ff,
++0.13/+0.16 mV/K of the need alike at every corner (charge run in
+core_score). A pfet_01v8_lvt cap to VREF rose +27% at ss and +7% at ff and
+put ss 0.1 mV/K off the cell (sweep rounds 1-2, design notes)} 1000 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MCP1 L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 980 250 0 0 {name=l110 lab=OUTP}
+C {lab_pin.sym} 1020 280 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1020 250 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 370 0 0 {name=MCN1 L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 340 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 980 370 0 0 {name=l114 lab=OUTN}
+C {lab_pin.sym} 1020 400 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1020 370 0 1 {name=l116 lab=VSS}

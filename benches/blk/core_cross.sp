@@ -23,7 +23,7 @@ Rt1 0 t1 1k
 Rt0 0 t0 1k
 Rsel vcomp vsel 3k
 .include spice/tupclk_core.spice
-Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp tupclk_core
+Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp vdd tupclk_core
 XLN1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN2 0 on 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,11 +1,14 @@
-outmux_d2s: tupclk_d2s duty and current, driven like the ring, 50 fF load
-* The ring's outputs (each 0 to V_CTRL about 0.9 V, crossing near 0.45 V,
-* edges of about 2 ns) are made by two kit inverters (nfet/pfet_01v8_lvt)
+outmux_d2s: tupclk_d2s duty and current with fast square edges, 50 fF load
+* A fast-edge check, not the ring's drive: INP/INN are 0 to 0.9 V swings with
+* edges of about 2 ns, made by two kit inverters (nfet/pfet_01v8_lvt)
 * supplied from a 0.9 V bench rail and driven by complementary 50 MHz clocks
-* through 1 kOhm with 0.5 ns edges. The load on OUT is 50 fF (the counter and
-* the SoC clock root). Figures: duty_pct of every settled period at VDD/2,
-* idd_ua (average VDD current over whole settled periods), pb_drift_mv (the
-* bias node over the first and last measured 100 ns: the settling check).
+* through 1 kOhm with 0.5 ns edges. The ring itself drives the d2s with slow
+* triangles of corner-dependent swing and common mode: benches/blk/d2s_ring.sp
+* (that deck, not this one, reproduces the whole IP's duty). The load on OUT
+* is 50 fF (the counter and the SoC clock root). Figures: duty_pct of every
+* settled period at VDD/2, idd_ua (average VDD current over whole settled
+* periods), pb_drift_mv (the bias node over the first and last measured
+* 100 ns: the settling check).
 .param vlo=0.9
 vdd  vdd 0 {vdd}
 vlo  vlo 0 {vlo}

@@ -1,0 +1,309 @@
+tupclk design review
+====================
+
+Every finding of the plan's design reviews, each with its failing case,
+severity, the fix (or the reason there is none), the test or run that covers
+it, its result and its status. Every figure names its run: bench or block
+deck, corner, netlist. All netlists here are schematic (xschem leaves with
+estimated wire loads); nothing is drawn yet. "Block run" means ``make blk
+DECK=...`` or a script under benches/blk, outside sign-off; "signoff sim"
+means ``signoff sim signoff/tupclk.toml BENCH --corner C``; "signoff run"
+the whole sign-off.
+
+Severity: *locked* (a locked row of the specification fails), *project* (a
+row of the project's own or a budget line fails), *margin* (a row holds with
+too little margin, or a record is missing).
+
+Rounds: the first review (R1-R12) read the plan before any circuit; the
+second (R13-R18) read the revised ring law after the first corner runs; the
+review cases S1-S3 came from a review of the first whole circuit; the third
+round (R19 on) read the corner plan (doc/corner_plan.rst) before any of it
+was built.
+
+.. contents::
+   :local:
+
+First round
+-----------
+
+R1 Trim switches gated from VDD
+  Failing case: R201's nodes at 0.8-1.3 V; an nfet_01v8 switch with its gate
+  at 1.62 V is off at ss/-40, and a VDD-gated switch's Ron moves about 2x
+  over 1.62-1.98 V, putting VDD into f. Severity: locked (drift).
+  Fix: switched segments only at R201's V_ref end (nodes >= 1.1 V),
+  pfet_01v8_lvt switches with wells at V_ref, gates driven 0/V_ref by
+  inverters supplied from V_ref. Test: benches/blk/ipsweep_r1r7.tcl (whole
+  IP): f at codes 0, 32, 63 against VDD at ss_cold and ff_hot.
+  Result (first circuit): largest change from 1.8 V -0.017 % (ss_cold, code
+  63), -0.024 % (ff_hot). Status: closed for the first ladder; the
+  geometric ladder of the corner work is re-checked under R19-R21.
+
+R2 LDO with no dropout margin at ss/-40/1.62
+  Failing case: 1.62 - 1.30 V equals the planned dropout; with V_ref high
+  and the largest load the LDO drops out (-4 to -6 % of f). Severity: locked
+  (drift, pm_ldo). Fix: dropout <= 0.22 V at ss/-40/1.62 with the largest
+  load; PM at that VSD. Test: benches/blk/refldo_r2.sp at ss_cold, tt,
+  ff_hot, 0.49-0.61 mA; ldo_ac at 1.62 V (``signoff sim ... ldo_ac --at
+  vdd=1.62``). Result: dropout 0.119 V (ss_cold), 0.132 V (tt), 0.157 V
+  (ff_hot); PM at 1.62 V 97.1/95.7/98.6 deg (tt, codes 32/0/63), 86.4/84.6/
+  88.3 deg (ff_hot), 105.2/107.5/102.1 deg (ss_cold). Status: closed for
+  the schematic; the +2 % V_ref case is not run.
+
+R3 V_ref's slope and process accuracy unbudgeted
+  Failing case: a VBG whose slope rests on uCox*R moves +-20 mV from 27 to
+  -40 C between resistor corners (+-2-3 % of f). Severity: locked (drift).
+  Fix: VBG's slope set by ratios. Test: benches/blk/refldo_r3.sp at three
+  corners. Result (first circuit): corners agree within +-1.2 mV (-40 C)
+  and +-1.7 mV (85 C), but bowed: ends 3-9.5 mV above 27 C. Status: spread
+  closed; the bow is a project row of the corner work (vref_t, see R3b
+  below).
+
+R4 Frequency law without the load threshold; wrong compensation sign
+  Failing case: the plan's f ~ I_CO/(C V_COMP) left the load's threshold
+  out, so the compensation's sign was wrong. Severity: locked (drift).
+  Fix: measure f = g(V_CTRL, T) in force mode and set the V_COMP slope from
+  it. Test: benches/blk/core_g.sp. Result (first circuit): targets -0.170
+  (tt), -0.067 (ss), -0.409 (ff) mV/K against the cell's -0.151, -0.177,
+  -0.103. Status: superseded by R18 and the core score (below).
+
+R5 The ring's worst stack is the crossing
+  Failing case: at each edge both pair devices sit near V_CTRL/2; at ss/-40
+  the tail is left about 20 mV. Severity: locked (drift, startup).
+  Fix: weak-inversion pair, crossing stack checked. Test:
+  benches/blk/core_cross.sp, VDD 1.62, code 32. Result (first circuit):
+  tail V_SD at the crossing 368 mV (ss/-40, V_ref 1.27 V), 429 mV (ff/85).
+  Status: closed for the first circuit; re-checked for the narrower pair of
+  the corner work (see R5b).
+
+R6 Trim reach and step uniformity
+  Failing case: MIM load caps spread the corners beyond the trim span; a
+  ladder linear in R has a step ratio F^(1/n). Severity: locked (trim,
+  trim_step, trim_down). Fix: MOS load caps, spread budget, R(code) shaped.
+  Test: tstep at every corner; benches/blk/core_codes.sp. Result (first
+  circuit): steps 0.42-0.73 % with one negative step at ff_hot; ff_hot code
+  0 still 6.5 % above 50 MHz. Status: open in the first circuit; the corner
+  work's ladder and core are judged by the same rows (R15).
+
+R7 The supply share leaves out direct VDD paths
+  Failing case: replica amplifier on VDD and VBG's line sensitivity put
+  0.5-2 % of f on VDD. Severity: locked (drift). Fix: replica amplifier on
+  V_ref, VBG line <= 3 mV/V. Test: benches/blk/ipsweep_r1r7.tcl at code 32;
+  benches/blk/bmref_line.sp. Result (first circuit): f against 1.8 V
+  -0.014/+0.004 % (ss_cold), -0.024/+0.018 % (ff_hot); VBG line 1.8 mV/V
+  (tt), 2.2 (ss_cold), 1.6 (ff_hot). Status: closed for the schematic.
+
+R8 The temperature share omits the code-dependent compensation
+  Failing case: trim moves I_CO by +-15-25 % and M218's slope with it, about
+  +-1.3 % of f at the range's ends. Severity: locked (drift).
+  Fix: keep the corners near the middle codes; drift at the trimmed code.
+  Test: drift at codes 0, 32, 63 at -40 and 85 C at every corner. Result:
+  not run. Status: open; the drift row is judged at each corner's trimmed
+  code in the trim bench.
+
+R9 Test-mode changes pass through forbidden modes
+  Failing case: pin skew closes an in-between mode's switch. Severity:
+  locked (observe, force). Fix: break-before-make decoder with a >= 50 ns
+  make delay; tester sequence fixed. Test: benches/blk/outmux_r9.sp, all 12
+  changes, skew 0 and 20 ns, three corners; tmode. Result: no forbidden
+  switch closed (make delay 60-93 ns); closing an observe switch dumps the
+  pad's charge (V_COMP moves 265-287 mV entering 10 with the pad at 1.3 V).
+  Status: switching closed; the pad charge is handled in the tester
+  sequence (pre-charge in mode 00, tmode); no fix inside the IP.
+
+R10 The test-mux TGs have a dead zone near V_COMP
+  Failing case: VDD-gated TGs at 0.85-0.95 V near cut-off at ss/-40/1.62.
+  Severity: locked (observe, force). Fix: lvt devices, PMOS wells at V_ref.
+  Test: benches/blk/outmux_ron.sp. Result: worst Ron 13.3 kOhm
+  (ss/-40/1.62) against 50 kOhm; observe error -0.11 to -0.02 mV (tmode).
+  Status: closed for the schematic.
+
+R11 A stopped CLK_OUT hangs DONE or leaves a stale count
+  Failing case: the gate crossing and DONE need CLK_OUT edges. Severity:
+  locked (count16; the tester). Fix: START clears asynchronously; DONE
+  from the TCLK side. Test: tb/tupclk_counter_r11_tb.sv (Icarus,
+  tests/counter.test). Result: held low and high read 0 with DONE on time,
+  1 MHz reads 2, 200 MHz saturates at 16383, no unknown output. Status:
+  closed.
+
+R12 CI time rests on an unmeasured cost per point
+  Failing case: about 620 frequency points of unknown cost. Severity:
+  project (CI time). Fix: one session per bench per corner; measured cost
+  table in README. Test: the CI run's own time. Result (first circuit):
+  3.1-3.4 s a point; .ci/run 14.9 min on 8 cores. Status: re-measured for
+  the corner work's core (README).
+
+Review cases of the first circuit
+---------------------------------
+
+S1 Duty, start-up and replica PM only at code 32
+  Failing case: a die ships at its trimmed code, anywhere in 0-63, while
+  the locked rows run at code 32. Severity: locked rows at the shipped
+  code. Fix: project rows duty_trimmed (trim bench, trimmed code, 9 points),
+  pm_ldo_ends, pm_rep_ends, startup_ends (codes 0 and 63). Test: those
+  rows in signoff run. Status: fixed; figures in README.
+
+S2 A long START clears the count during its gate
+  Failing case: a START held for several TCLK cycles kept clearing the
+  count. Severity: locked (count16). Fix: the counter starts on START's
+  sampled rising edge with a registered clear pulse; the gate opens after
+  the clear's release has crossed. Test: R11 bench holds START 4 cycles and
+  until DONE. Result: both read 80 at 50 MHz. Status: fixed.
+
+S3 The force sequence lets VSEL droop through the meter
+  Failing case: entering force from 11 with the source not yet set.
+  Severity: locked (force). Fix: read V_COMP in mode 10, set and connect
+  the source there, then enter 11. Test: tmode. Result: force_err_pct
+  -0.08 % (tt), -0.18 % (ss_cold). Status: fixed in the sequence.
+
+Second round: the revised ring law
+----------------------------------
+
+R13 The node capacitor moves with temperature
+  Failing case: the first dcell's pfet_01v8_lvt gate cap holds 165/185/199
+  fF per volt over the swing at tt (-40/27/85 C); through the settled law
+  that drifts +7.7/-5.1 %. Severity: locked (drift).
+  Fix (as revised by R18): the node capacitor's kind and mix is a lever of
+  the core score, its charge over the swing stated from a charge run.
+  Test: CORNER-WORK-R13. Status: CORNER-WORK-R13-STATUS.
+
+R14 The loads do not match M218
+  Failing case: M218 1 um wide, replica loads 0.5 um, ring loads 2 um: the
+  ring load carries 1.05-1.21 times M218's current per um, and I_tail/(4
+  I_CO) at the crossing runs 0.933-0.987 over temperature (0.12 mV/K of
+  V_COMP slope). Severity: locked (drift). Fix: one unit nfet_01v8 for
+  M218, replica and ring loads, ratios by count; tails that give the
+  replica's current at the crossing. Test: CORNER-WORK-R14. Status:
+  CORNER-WORK-R14-STATUS.
+
+R15 A ladder linear in R cannot meet the step row
+  Failing case: n about 0.6-0.72 and a span of 1.46 need R201 to span
+  about 1.9, and equal steps in ohms give a largest-to-smallest frequency
+  step of 1.9 against 0.8/0.5 = 1.6. Severity: locked (trim_step).
+  Fix: R(code) geometric, every piece one unit res_high_po.
+  Test: CORNER-WORK-R15. Status: CORNER-WORK-R15-STATUS.
+
+R16 The drift budget did not close
+  Failing case: lines summed to +-3.0 % against +-2 % and left out R13, R14,
+  R201's curvature and a mismatch line. Severity: project (budget).
+  Fix: lines summed worst case to +-2 % with a mismatch line. Test: the
+  drift row at every corner and drift_mc. Result: CORNER-WORK-R16.
+  Status: CORNER-WORK-R16-STATUS.
+
+R17 The settling estimate was optimistic
+  Failing case: 7-14 mV short of the levels. Severity: margin.
+  Fix: none; superseded by R18 (the stage never settles, and the score does
+  not need it). Test: the score's waveform levels are printed (OUTP low and
+  high at each corner). Status: closed by R18.
+
+R18 The symmetric-load stage does not settle
+  Failing case: each output is a triangle at any node capacitance; both
+  ends stop 0.06-0.2 V short of 0 and V_CTRL, so the slew law does not hold
+  and the need moves with process (+0.05 to -0.73 mV/K). Severity: locked
+  (drift, trim, f_run). Fix: ring and cell co-designed, scored by the
+  needed slope against the cell's slope at each corner's trimmed code.
+  Test: CORNER-WORK-R18. Status: CORNER-WORK-R18-STATUS.
+
+Third round: the corner plan
+----------------------------
+
+One reviewer read the specification, the plan and the corner plan
+(doc/corner_plan.rst, P1-P5) before any of it was built, and worked cases
+at ss/-40/1.62 and ff/85 by hand and by short single-device block runs of
+its own (deck A: the 1/1 nfet unit, the pair's Vsg, the tail's VBP, switch
+Ron and res_high_po units at -40/27/85 C at tt, ss_cold with V_ref 1.27 V
+and ff_hot with 1.33 V; deck B: an off switch's leakage; deck C: the tail's
+current against its V_SD at ss/-40). Not run by the review: a whole
+transient of a new dcell, the crossings of passives against transistors,
+leakage on a whole selector, CI time, duty, phase margins, the curvature
+fix by simulation.
+
+R19 The narrower pair closes the crossing stack at ss/-40/1.62
+  Failing case (deck A, ss/-40): pfet_01v8_lvt Vsg at 22.5 uA is 0.793 V
+  for 3/0.35, 0.761 V for 4/0.35, 0.628 V for 20/0.35 (as built); with the
+  gates at the crossing (about 0.42 V) and V_ref 1.27 V the tail keeps
+  222 mV (20/0.35), 57 mV (3/0.35 at 45 uA) and none at 80 uA; by deck C
+  the tail then gives 0.68 (3/0.35) or 0.74 (4/0.35) of its replica
+  current at the crossing, and f follows V_ref at 4-5 % per 10 mV.
+  Severity: locked (drift at ss_cold). Fix: size the pair by the stack
+  first (tail V_SD >= 0.2 V at ss/-40 with V_ref 1.27 V: about 15-20 um
+  at 22.5 uA) and take ff's need from other levers. Test: R19-TEST.
+  Status: R19-STATUS.
+
+R20 A long tail does not buy I_tail/(m I_CO) within 0.3 %
+  Failing case (deck C, ss/-40, 45 uA): L=1 and L=2 tails both give 0.924
+  of their current at 0.22 V and 0.977/0.981 at 0.30 V; the crossing's V_SD
+  moves about 0.17 V from -40 to 85 C with the pair's Vsg, so the ratio at
+  the crossing moves several percent over temperature. Severity: project
+  (the 0.3 % row). Fix: judge the ratio on the tail current averaged over
+  a period of a transient (what sets f), and keep the replica's tail at
+  the ring's mean V_SD. Test: R20-TEST. Status: R20-STATUS.
+
+R21 L=2 tails push VBP below the replica amplifier's range at ss/-40
+  Failing case (deck A, by hand): VBP for V_SD 0.36 V is 0.430 V (L=1,
+  45 uA), 0.348 V (L=2, 45 uA), 0.263 V (L=2, 80 uA); the amplifier's
+  output cannot go much below about 0.42 V. Severity: locked (f_run,
+  pm_rep at ss_cold). Fix: keep the tails at L=1. Test: R21-TEST.
+  Status: R21-STATUS.
+
+R22 The plan's current density doubles the ring current
+  Failing case (deck A): the 1/1 unit carries 10.9 uA at 0.90 V (tt 27);
+  at that density and 4+4 units a side I_tail is about 80 uA a cell,
+  240 uA for three against the 200 uA budget; at the sweep's 50 MHz
+  points the unit carries about 5 uA (V_COMP 0.795/0.847/0.769 V at
+  tt/ss -40/ff 27), I_CO about 20-22 uA with four units, R201 about
+  22 kOhm. Severity: margin (budget). Fix: state V_COMP, I_CO and R201 at
+  each corner's trimmed point. Test: R22-TEST. Status: R22-STATUS.
+
+R23 Off selector switches leak into the lower taps at ff/85
+  Failing case (deck B): a pfet_01v8_lvt with gate = well = V_ref leaks
+  25.6 nA/um (L 0.35) at ff/85 (1.66 at ff/27, 0.37 at L 1, 1.4e-5 of it
+  with the gate at VDD); a tree of 60-135 um switches hangs 9-21 uA on
+  the selected path, a hot-only error of a few mV of V_COMP (+1-5 % drift
+  at ff_hot, by hand). Severity: locked (drift at ff_hot). Fix: off gates
+  driven to VDD (on gates at 0 V, so Ron stays free of VDD), L 1
+  switches, two switches in series at most. Test: R23-TEST.
+  Status: R23-STATUS.
+
+R24 Switch Ron's temperature term and the unit's end resistance move the cell's slope
+  Failing case (deck A): Ron W rises 1350-1900 ppm/K; the kit's
+  res_high_po head has no temperature coefficient, so a W 0.69 L 1 unit
+  has 289 ppm/K against 485 ppm/K for L 37.48; by hand the cell's slope
+  moves about -0.13 V times the TC change, +0.026 mV/K for 485 to 290
+  ppm/K, against the +-0.04 mV/K row. Severity: project (score row).
+  Fix: the cell's slope taken on the real ladder (units and selector) at
+  codes 0/32/63; selector Ron <= 3 % of R201. Test: R24-TEST.
+  Status: R24-STATUS.
+
+R25 A coarse/fine ladder with a fixed fine set fails trim_step
+  Failing case (by hand): a fine set fixed in ohms has a step ratio of
+  R(0)/R(63) = 1.9 across the range, 0.47-0.89 % against 0.5-0.8 %; and
+  identical units quantise each segment: each must land within -17/+9 %
+  of 1.02 % of R, about five units or more a segment. Severity: locked
+  (trim_step). Fix: a 64-tap geometric string with a two-level selector,
+  or pieces whose LSB scales with the piece. Test: R25-TEST.
+  Status: R25-STATUS.
+
+R26 A curvature term in VBG must cancel process, not only temperature
+  Failing case (by hand from refldo_r3 at tt): against V_ref(27 C), which
+  the drift sees, a linear term alone leaves +5.8 mV; a weak-inversion
+  correction current spreads about x4 between ss and ff, so a term that
+  cancels +7.6 mV at tt moves V_ref about -20 mV at ff/85; a second
+  resistor type needs about half of R2 and brings a corner of its own.
+  Severity: project (vref_t row), margin on drift. Fix: a term that is a
+  ratio of like devices, kept in the output leg behind the cascode (not in
+  the MN1/MN2/R1 loop: no second state). Test: R26-TEST.
+  Status: R26-STATUS.
+
+R27 The replica's one-unit loads dominate the mismatch
+  Failing case (by hand): the replica's 1-unit loads form two 2-unit
+  groups, sigma about 3.2 mV each; with M218's 2.2 mV and the amplifier
+  about 5 mV of V_CTRL, 2.5 % of f against the 2 % aim. Severity: margin
+  (drift_mc stretch, trim reach). Fix: 2-4 units per replica load.
+  Test: R27-TEST. Status: R27-STATUS.
+
+Found sound by the same review: the selected path of a tree sits near
+V_ref, so on-switches see Vsg about V_ref and the lower taps meet only off
+switches (R1 holds); an open string top draws nothing; path-to-path Ron
+mismatch is a few ohms against segments of 74 ohm or more (monotonic at
+27 C); ratios by count with one unit and the replica's quarter scale; a
+geometric span of 1.9 reaches F about 1.46 at n = 0.6.

@@ -139,34 +139,110 @@ rows without losing others. All figures are schematic block runs
    between 1 and 2 (tt +4.6/+3.2%, ss +9.3/-3.4%, ff -2.1/+15.6%, ff_hot
    69.0 MHz for the first). Not taken.
 
-Next, in order: stop the low level rising with overdrive (a longer L on the
-V_CTRL-gated load device only, sized with the replica, or a clamp on the low
-level); scale the trim ladder about 1.4x with every segment from one unit
-res_high_po (span about 1.5 at every process, monotonic MSB); retarget M218
-together with the ff fix. Mismatch: the 20 mismatch samples at tt trim to
-codes from 0 to the middle and deviate up to +10.3% (trim bench, schematic),
-so the core's mismatch (M218 1/1, the replica pair 8/2) also eats the trim
-range; it is part of the same work.
+These three were sizing moves of the first design. The corner work that
+follows opened a new direction (below), and its rounds are counted as the
+attempts of that direction.
 
-## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
+## The co-designed core (corner work)
 
-- **d2s duty 47.0% at ff/85/1.98:** a plain five-transistor load left the
-  internal node at 0-1.29 V, since the off input device still conducts with
-  its gate at 0.9 V. Fix: a symmetric mirrored load: 49.4-50.4% over
-  corners and crossings (outmux_d2s).
-- **Make delay 40 ns** with 150 kOhm and the inverter at VDD/2, under the
-  50 ns minimum. Fix: 240 kOhm and a skewed long-channel inverter: 60-93 ns
-  over process, temperature and supply.
-- **The tester pad dumps its charge into the observed node.** The 22 pF on
-  ATEST holds its last level (the meter's time constant is 2.2 ms) and moves
-  V_COMP by 265-287 mV when the observe switch closes (outmux_r9, schematic,
-  three corners), over 1 us to recover. Fix in the tester sequence: in mode
-  00 the source pre-charges the pad to the nominal V_COMP and is taken off
-  before mode 10 (tmode). A fix inside the IP (a buffer pre-charging ATEST
-  during the make delay) is not built.
-- **tmode's mode-10 reading at ss_cold** moved 0.056 mV per 100 ns at the end
-  of a 1.8 us dwell (pre-charge 15 mV off, about 13 kOhm x 22 pF). Fix: the
-  dwell in mode 10 is 2.8 us; a reading that has not settled voids the run.
+The ring and the compensation cell are designed together, scored at each
+corner's trimmed point by benches/blk/core_score.tcl (architecture, section
+"Ring law and compensation"; design review R18): the V_COMP slope the ring
+needs, -(dln f/dT)/(dln f/dV_CTRL), over -40..27 C and 27..85 C, against
+the slope the cell gives at the V_COMP of that point. Score = the worst of
+the six differences. The project row `score` holds it within +-0.04 mV/K
+on the real ladder (bench score: the same ring runs, the cell's slope read
+on tupclk_comp itself at the two codes that bracket the point).
+
+### Sweep rounds (block runs, schematic, core_score.tcl)
+
+Each round was a set of candidates written by benches/blk/core_cand.tcl
+and scored at tt, ss_cold and ff_hot, sweeping the levers the plan names
+(the pair's width and inversion level, the loads' unit count, the node
+capacitor's kind and size, M218's count, the tails' length and current).
+Best score of each round, with the candidate's name:
+
+| round | best candidates (score, mV/K) |
+|---|---|
+| r1 | r1a 0.121, r1e 0.099 |
+| r2 | r2c 0.1425 |
+| r3 | r3a 0.0639, r3b 0.0270, r3c 0.0226 (chosen) |
+
+The per-candidate tables of r1-r3b were written under build/sweep/, which
+is not committed, and were lost with the machine they ran on; only the
+scores above were kept. The chosen core's table was made again on the
+product leaves (`tclsh benches/blk/core_score.tcl product`, replica at the
+ring's scale, see Mismatch below):
+
+| corner | VSEL0 V | f -40/27/85 C MHz at VSEL0 | need cold/hot mV/K | cell cold/hot | diff | drift -40/85 % (by the score) | g 1/V | R201 kOhm |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.7516 | 35.42/49.97/58.42 | -0.463/-0.407 | -0.452/-0.423 | +0.011/-0.016 | -0.74/-0.65 | 8.38 | 42.51 |
+| ss_cold | 0.7817 | 36.36/50.00/57.90 | -0.455/-0.396 | -0.433/-0.409 | +0.022/-0.013 | -1.42/-0.50 | 7.93 | 38.35 |
+| ff_hot | 0.7227 | 34.42/50.00/58.44 | -0.481/-0.417 | -0.468/-0.435 | +0.012/-0.017 | -0.89/-0.70 | 8.57 | 46.65 |
+
+Score 0.022 mV/K (aim 0.015, row 0.04). n = |dln f/dln R201| 0.646/0.627/
+0.644; untrimmed f at tt's code-32 R201 0.868 (ss_cold) to 1.157 (ff_hot)
+x 50 MHz. Charge run (R13): the node cap nfet_01v8 35/1 to VSS holds
+141.6/154.8/165.5 fF per volt over the swing at -40/27/85 C (tt); its
+share of the need is +0.132/+0.164 mV/K, used on purpose against the
+loads' own temperature term.
+
+The chosen core (r3c): pair pfet_01v8_lvt 3.5/0.35 in its own wells;
+tails pfet_01v8_lvt 96/2 nf=24; loads six units of nfet_01v8 1/1 a device;
+node cap nfet_01v8 35/1 to VSS on each output; M218 four units. Its
+weakness is the crossing stack at ss/-40 (R19): the tail keeps about
+0.10-0.12 V there (itail bench below), so its current at the crossing
+falls with the cold.
+
+### Failures on the way
+
+- **The selector's switches overlapped in the drawn schematic:** xschem
+  exited 10 on pfets placed on one another by the generator. Fix:
+  scripts/gen_comp.tcl places each on its own grid point.
+- **`if $tg = m40` in an ngspice control block compared nothing:** string
+  variables do not compare with `=` there, and the branch was silently never
+  taken. Fix: loops over numbers, values kept with `set name_{$k}`.
+- **Vectors made with `let` vanish at `destroy all`,** so figures gathered
+  over a temperature loop came out empty. Fix: `set` string variables.
+- **A PWL-ladder stand-in for R201** was rejected: its temperature term is
+  not the unit's (head resistance with no temperature term, R24). Fix: the
+  ladder of unit res_high_po itself.
+- **alterparam takes only its first assignment:** `alterparam b5=0 b4=0
+  ...` set b5 and left the rest, so the score bench read only codes 0 and
+  32 and found no code for ss_cold's V_COMP. Fix: one parameter a command.
+- **Six repeated instances a load device** (and four for M218) cost about
+  sixty MOS of simulation. Fix: one instance with mult (the kit's mismatch
+  scales with 1/sqrt(W L mult), read in the nfet_01v8 model), so the count
+  ratio and the mismatch stay as drawn units.
+
+### The trim ladder
+
+R201(c) = R(63) 1.9^((63-c)/63), R(63) = 31.1 kOhm at tt, written by
+`tclsh scripts/gen_comp.tcl -r63 31100 -span 1.9 -m218 4`: 63 segments and
+RFIX, each a series-parallel network of one unit res_high_po 0.69/1 (997
+ohm, 303 ppm/K at tt), worst segment 2 % from its geometric value, 381
+units; taps selected onto VREF by an 8 x 8 two-level pfet_01v8_lvt selector
+(coarse 40/0.35, tap 24/0.35, path Ron 423 ohm tt, taken out of RFIX);
+NAND3 decoders supplied from VDD, so an off switch's gate sits at VDD (R23)
+and an on gate at 0 V. The core gained a VDD pin for the decoders only
+(no VDD path into R201, R1). Trimmed codes (score bench): about 32 (tt),
+52 (ss_cold), 10 (ff_hot).
+
+### Mismatch
+
+DC block runs of the replica and compensation cell (benches/blk/rep_mc.tcl,
+40 kit mismatch samples, tt, VSEL 0.7512 V, code 32; the variants below
+were the same deck on edited copies of the replica): the replica's
+one-unit loads gave sigma(V_CTRL - VSEL) 9.6 mV, about 8 % of f at
+g = 8.4/V, and V_COMP 2.0 mV (four-unit M218). Amplifier devices four times
+larger alone: 9.2 mV. Loads at four units with the tails and pair scaled:
+4.6 mV; six units (the ring's scale): 4.6 mV with the amplifier as it is,
+4.0 mV with it four times larger. The replica now runs at the ring's scale
+(tail 96/2, pair 3.5/0.35, six-unit loads: +65 uA; rep_mc 40 tt: 4.64
+mV and V_COMP 2.00 mV). sigma(f) before trim
+stays near 4 % against the 2 % aim: with 9.2 mV of V_CTRL for one-unit
+loads falling as 1/sqrt(units), the aim needs about fifty units a load
+device, some 650 uA in the replica against the 0.8 mA idd row.
 
 ## Benches
 
