@@ -11,7 +11,8 @@ tupclk itail: ring tail current against the replica's and against I_CO over temp
 *              ring's loads are 2 x 6 units against M218's 4, so the law
 *              wants 3 (R14); judged on the period average, which is what
 *              sets f (R20)
-*   ratio_rep  the same mean / (6 x the replica's tail current)
+*   ratio_rep  the same mean / the replica's tail current (the replica is at
+*              the ring's scale)
 * and at the crossings of OUTP and OUTN (stage 1's pair balanced) the tail's
 * current and V_SD, for the record. Figures judged: ratio_dev_pct, the
 * ratio_co at -40 and at 85 C against its 27 C value (row itail, +-0.3 %).
@@ -62,7 +63,7 @@ foreach k 1 2 3
     meas tran itx find it at=ix
     meas tran vsx find vsd at=ix
     let rc = itm/(3*icm)
-    let rr = itm/(6*irm)
+    let rr = itm/irm
     let f = 20/(t2 - t1)/1e6
     let itu = itm*1e6
     let icu = icm*1e6

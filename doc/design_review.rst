@@ -164,7 +164,11 @@ R13 The node capacitor moves with temperature
   that drifts +7.7/-5.1 %. Severity: locked (drift).
   Fix (as revised by R18): the node capacitor's kind and mix is a lever of
   the core score, its charge over the swing stated from a charge run.
-  Test: CORNER-WORK-R13. Status: CORNER-WORK-R13-STATUS.
+  Test: the charge run of benches/blk/core_score.tcl (``make score``),
+  which reads the node caps from the dcell netlist. Result: nfet_01v8 35/1
+  to VSS holds 141.6/154.8/165.5 fF per volt over the swing at -40/27/85 C
+  (tt); its share of the ring's need is +0.132/+0.164 mV/K, taken into the
+  score on purpose. Status: closed for the schematic.
 
 R14 The loads do not match M218
   Failing case: M218 1 um wide, replica loads 0.5 um, ring loads 2 um: the
@@ -172,22 +176,32 @@ R14 The loads do not match M218
   I_CO) at the crossing runs 0.933-0.987 over temperature (0.12 mV/K of
   V_COMP slope). Severity: locked (drift). Fix: one unit nfet_01v8 for
   M218, replica and ring loads, ratios by count; tails that give the
-  replica's current at the crossing. Test: CORNER-WORK-R14. Status:
-  CORNER-WORK-R14-STATUS.
+  replica's current at the crossing. Built: M218 4 units, replica and ring
+  loads 6 (one instance with mult a device), tails of 24 fingers of 4/2. Test: project row itail (bench itail, the core at code 32): the
+  period-averaged tail current over 3 I_CO at -40 and 85 C against 27 C.
+  Result: -1.92/+0.89 % (tt), -3.41/+1.52 % (ss_cold), -1.15/+0.66 %
+  (ff_hot) against +-0.3 %. Status: open (signoff/pending, tupclk:spec:
+  itail); the score and the drift rows are measured on the ring as it is,
+  so the ratio's drift is inside the need, and the drift rows are met.
 
 R15 A ladder linear in R cannot meet the step row
   Failing case: n about 0.6-0.72 and a span of 1.46 need R201 to span
   about 1.9, and equal steps in ohms give a largest-to-smallest frequency
   step of 1.9 against 0.8/0.5 = 1.6. Severity: locked (trim_step).
   Fix: R(code) geometric, every piece one unit res_high_po.
-  Test: CORNER-WORK-R15. Status: CORNER-WORK-R15-STATUS.
+  Test: tstep at every corner (whole IP, 64 codes). Result: see R25.
+  Status: closed for the schematic.
 
 R16 The drift budget did not close
   Failing case: lines summed to +-3.0 % against +-2 % and left out R13, R14,
   R201's curvature and a mismatch line. Severity: project (budget).
   Fix: lines summed worst case to +-2 % with a mismatch line. Test: the
-  drift row at every corner and drift_mc. Result: CORNER-WORK-R16.
-  Status: CORNER-WORK-R16-STATUS.
+  drift row at every corner and drift_mc. Result (trim bench, schematic):
+  drift -1.81/+0.34 % (tt, first ladder; see README for the final
+  figures), -1.78/+0.06 % (ss_cold), -1.85/+0.05 % (ff_hot), the -40 C
+  end worst at every corner; drift_mc -2.61/+0.59 % over 20 samples (tt).
+  Status: the rows are met; the budget's lines are not re-summed (the
+  measured drift stands in for them).
 
 R17 The settling estimate was optimistic
   Failing case: 7-14 mV short of the levels. Severity: margin.
@@ -201,7 +215,11 @@ R18 The symmetric-load stage does not settle
   and the need moves with process (+0.05 to -0.73 mV/K). Severity: locked
   (drift, trim, f_run). Fix: ring and cell co-designed, scored by the
   needed slope against the cell's slope at each corner's trimmed code.
-  Test: CORNER-WORK-R18. Status: CORNER-WORK-R18-STATUS.
+  Test: project row score (bench score: the ring's need and the real
+  cell's slope at the corner's trimmed code), and the sweep rounds of
+  docs/design-notes.md. Result: +0.016/-0.006 (tt), +0.027/-0.005
+  (ss_cold), +0.018/-0.008 mV/K (ff_hot) against +-0.04. Status: closed
+  for the schematic.
 
 Third round: the corner plan
 ----------------------------
@@ -226,8 +244,14 @@ R19 The narrower pair closes the crossing stack at ss/-40/1.62
   current at the crossing, and f follows V_ref at 4-5 % per 10 mV.
   Severity: locked (drift at ss_cold). Fix: size the pair by the stack
   first (tail V_SD >= 0.2 V at ss/-40 with V_ref 1.27 V: about 15-20 um
-  at 22.5 uA) and take ff's need from other levers. Test: R19-TEST.
-  Status: R19-STATUS.
+  at 22.5 uA) and take ff's need from other levers. Not taken as
+  written: the score needed the 3.5/0.35 pair (wider pairs moved ff's need
+  away from the cell's). Test: benches/blk/core_cross_vsel.sp (VSEL at
+  the trimmed value, VDD 1.62) and core_cross in ``make crossings``.
+  Result: at ss/-40 the tail keeps 121/102 mV at the crossing (V_ref
+  1.30/1.27 V), its weak-inversion VSD,sat; f moves -0.13 % per 10 mV of
+  V_ref there. Status: open as a margin: the drift rows hold, the itail
+  row does not (R20).
 
 R20 A long tail does not buy I_tail/(m I_CO) within 0.3 %
   Failing case (deck C, ss/-40, 45 uA): L=1 and L=2 tails both give 0.924
@@ -236,14 +260,19 @@ R20 A long tail does not buy I_tail/(m I_CO) within 0.3 %
   the crossing moves several percent over temperature. Severity: project
   (the 0.3 % row). Fix: judge the ratio on the tail current averaged over
   a period of a transient (what sets f), and keep the replica's tail at
-  the ring's mean V_SD. Test: R20-TEST. Status: R20-STATUS.
+  the ring's mean V_SD. Test: project row itail, on the period average.
+  Result: as R14. Status: open (signoff/pending).
 
 R21 L=2 tails push VBP below the replica amplifier's range at ss/-40
   Failing case (deck A, by hand): VBP for V_SD 0.36 V is 0.430 V (L=1,
   45 uA), 0.348 V (L=2, 45 uA), 0.263 V (L=2, 80 uA); the amplifier's
   output cannot go much below about 0.42 V. Severity: locked (f_run,
-  pm_rep at ss_cold). Fix: keep the tails at L=1. Test: R21-TEST.
-  Status: R21-STATUS.
+  pm_rep at ss_cold). Fix proposed: keep the tails at L=1. Not taken: the
+  tails are L=2 (96/2 nf=24) for the itail ratio. Test: rep_ac at
+  ss_cold, codes 0/32/63. Result: VBP 0.52 V at ss_cold (above the 0.42 V
+  the review feared, since the wide tail works in weak inversion), pm_rep
+  89 deg at every corner and code; f_run met. Status: closed for the
+  schematic.
 
 R22 The plan's current density doubles the ring current
   Failing case (deck A): the 1/1 unit carries 10.9 uA at 0.90 V (tt 27);
@@ -252,7 +281,10 @@ R22 The plan's current density doubles the ring current
   points the unit carries about 5 uA (V_COMP 0.795/0.847/0.769 V at
   tt/ss -40/ff 27), I_CO about 20-22 uA with four units, R201 about
   22 kOhm. Severity: margin (budget). Fix: state V_COMP, I_CO and R201 at
-  each corner's trimmed point. Test: R22-TEST. Status: R22-STATUS.
+  each corner's trimmed point. Test: benches/blk/core_score.tcl (``make
+  score``). Result: V_COMP 0.752/0.782/0.723 V, I_CO 12.9/13.5/12.4 uA,
+  R201 42.5/38.4/46.7 kOhm (tt/ss_cold/ff_hot); ring and replica about
+  170 uA at tt. Status: closed (stated).
 
 R23 Off selector switches leak into the lower taps at ff/85
   Failing case (deck B): a pfet_01v8_lvt with gate = well = V_ref leaks
@@ -261,8 +293,13 @@ R23 Off selector switches leak into the lower taps at ff/85
   the selected path, a hot-only error of a few mV of V_COMP (+1-5 % drift
   at ff_hot, by hand). Severity: locked (drift at ff_hot). Fix: off gates
   driven to VDD (on gates at 0 V, so Ron stays free of VDD), L 1
-  switches, two switches in series at most. Test: R23-TEST.
-  Status: R23-STATUS.
+  switches, two switches in series at most. Built: NAND3 decoders on VDD
+  (off gates at VDD, on at 0 V), two switches a path, L 0.35 (with the gate
+  at VDD the leakage is 1.4e-5 of the gate-at-V_ref case, so L 1 is not
+  needed). The core gained a VDD pin for the decoders; the architecture's
+  block table still gives the cell without it (signoff/pending,
+  arch_comp_pins). Test: drift at ff_hot (trim bench). Result: -1.85/+0.05
+  %, the hot end the smaller. Status: closed for the schematic.
 
 R24 Switch Ron's temperature term and the unit's end resistance move the cell's slope
   Failing case (deck A): Ron W rises 1350-1900 ppm/K; the kit's
@@ -271,8 +308,13 @@ R24 Switch Ron's temperature term and the unit's end resistance move the cell's 
   moves about -0.13 V times the TC change, +0.026 mV/K for 485 to 290
   ppm/K, against the +-0.04 mV/K row. Severity: project (score row).
   Fix: the cell's slope taken on the real ladder (units and selector) at
-  codes 0/32/63; selector Ron <= 3 % of R201. Test: R24-TEST.
-  Status: R24-STATUS.
+  codes 0/32/63; selector Ron <= 3 % of R201. Built: path Ron 423 ohm tt,
+  1.4 % of R(63). Test: the score bench reads the cell's slope on
+  tupclk_comp itself at the two codes bracketing each corner's point.
+  Result: the L 1 unit (303 ppm/K) left the cell 0.022-0.033 mV/K short of
+  the need at the cold end; the L 3 unit (405 ppm/K) moved it -0.005/
+  -0.009 mV/K (cold/hot) and the score to 0.027 mV/K. Status: closed for
+  the schematic.
 
 R25 A coarse/fine ladder with a fixed fine set fails trim_step
   Failing case (by hand): a fine set fixed in ohms has a step ratio of
@@ -280,8 +322,12 @@ R25 A coarse/fine ladder with a fixed fine set fails trim_step
   identical units quantise each segment: each must land within -17/+9 %
   of 1.02 % of R, about five units or more a segment. Severity: locked
   (trim_step). Fix: a 64-tap geometric string with a two-level selector,
-  or pieces whose LSB scales with the piece. Test: R25-TEST.
-  Status: R25-STATUS.
+  or pieces whose LSB scales with the piece. Built: 64-tap geometric
+  string, 8 x 8 selector (scripts/gen_comp.tcl), worst segment 1.9 % from
+  geometric. Test: tstep at every corner. Result (first ladder, L 1
+  units): steps 0.630-0.695 % (tt), 0.638-0.705 % (ss_cold), 0.610-0.671 %
+  (ff_hot), all positive; final figures in README. Status: closed for the
+  schematic.
 
 R26 A curvature term in VBG must cancel process, not only temperature
   Failing case (by hand from refldo_r3 at tt): against V_ref(27 C), which
@@ -291,15 +337,27 @@ R26 A curvature term in VBG must cancel process, not only temperature
   resistor type needs about half of R2 and brings a corner of its own.
   Severity: project (vref_t row), margin on drift. Fix: a term that is a
   ratio of like devices, kept in the output leg behind the cascode (not in
-  the MN1/MN2/R1 loop: no second state). Test: R26-TEST.
-  Status: R26-STATUS.
+  the MN1/MN2/R1 loop: no second state). Built: deeper weak inversion,
+  part of R1 in res_generic_nd, correction device MX on the cascode tap
+  (docs/design-notes.md, Reference). Test: project row vref_t at every
+  corner. Result: within 0.36 mV of 27 C at -40 and 85 C. Status: closed
+  for the schematic; the two resistor kinds' tracking is a stated risk.
 
 R27 The replica's one-unit loads dominate the mismatch
   Failing case (by hand): the replica's 1-unit loads form two 2-unit
   groups, sigma about 3.2 mV each; with M218's 2.2 mV and the amplifier
   about 5 mV of V_CTRL, 2.5 % of f against the 2 % aim. Severity: margin
   (drift_mc stretch, trim reach). Fix: 2-4 units per replica load.
-  Test: R27-TEST. Status: R27-STATUS.
+  Test: benches/blk/rep_mc.tcl (``make repmc``, 40 kit samples, DC, tt)
+  and drift_mc. Result: sigma(V_CTRL - VSEL) 9.6 mV with one-unit loads,
+  5.35 mV with four (56 uA, the plan's 60 uA replica budget; drift_mc then
+  missed its stretch row at -3.26 %), 3.99 mV with six and a four times
+  larger amplifier (built, 82 uA: over the plan's budget, signoff/pending
+  arch_replica_budget); sigma(V_COMP) 2.0 mV; sigma(f) before trim
+  3.4 % over the 20 drift_mc samples (codes 25-44; drift_mc
+  -2.64/+0.34 %) against the 2 % aim; every sample
+  trims with more than 3 % to spare. Status: open (signoff/pending,
+  sigma_f).
 
 Found sound by the same review: the selected path of a tree sits near
 V_ref, so on-switches see Vsg about V_ref and the lower taps meet only off

@@ -5,8 +5,9 @@
 * are one unit nfet_01v8 W/L 1/1: M218 4 units, each ring load device 6,
 * each replica load device 4 (R14), so I_tail = 3 I_CO. Ring and cell are
 * co-designed (benches/blk/core_score.tcl): at each corner's trimmed point
-* the ring's needed V_COMP slope and the cell's agree within 0.023 mV/K
-* over -40..27 and 27..85 C. VDD feeds only the trim decoders' gates (an
+* the ring's needed V_COMP slope and the cell's (the real ladder at the
+* trimmed code) agree within 0.026 mV/K over -40..27 and 27..85 C (bench
+* score, project row +-0.04). VDD feeds only the trim decoders' gates (an
 * off selector switch's gate at VDD, design review R23); no VDD path into
 * R201. Hand-written.
 .include tupclk_ring.spice

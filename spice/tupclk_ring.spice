@@ -4,10 +4,11 @@
 * 50 MHz, reached at VSEL 0.7226 (ff) to 0.7805 V (ss) at 27 C
 * (benches/blk/core_score.tcl). The stage does not settle (R18): swing of
 * each output 0.03-0.71 V at tt, 27 C; differential duty 0.500-0.501.
-* Ring and replica together 129-134 uA at the trimmed points.
+* Ring and replica together 191-201 uA at the trimmed points (replica at
+* the ring's scale, 2 x 39 uA of it).
 * Start-up: the balanced state (OUTP = OUTN in every stage) is unstable, and
 * the ring starts from a 1 us VREF ramp with no kick or .ic (every point of
-* core_score, core_itail and core_cross_vsel at tt, ss_cold and ff_hot).
+* core_score, itail and core_cross_vsel at tt, ss_cold and ff_hot).
 * The designed asymmetry that gives the ramp a differential component is
 * the longer route on the last stage's OUTP (C13 = 2 fF more than C14).
 * Hand-written.

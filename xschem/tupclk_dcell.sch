@@ -15,9 +15,9 @@ the loads' soft limits; swing 0.03-0.71 V at tt, 27 C. Node cap: the pair's
 and loads' gates and an nfet_01v8 gate cap to VSS (no MIM).
 Sizes chosen by the core sweep (benches/blk/core_score.tcl, three rounds,
 design notes), scored at each corner's trimmed point: the ring's needed
-V_COMP slope against the cell's (M218 4 x 1/1 against one res_high_po) within
-+0.023/-0.015 mV/K at tt, ss_cold and ff_hot (row +-0.04).
-Current: tail about 38 uA at tt (ring and replica 132 uA at VSEL 0.751 V).
+V_COMP slope against the cell's (the real ladder at the trimmed code,
+bench score) within +0.026/-0.008 mV/K at tt, ss_cold and ff_hot (row +-0.04).
+Current: tail about 39 uA at tt (ring and replica 197 uA at VSEL 0.751 V).
 Worst stack (design review R5), the crossing: both gates near V_CTRL/2,
 V_ref >= V_CTRL/2 + Vsg,lvt(I/2) + Vsd,sat(tail). Block run
 core_cross_vsel, VDD 1.62, VSEL at the corner's trimmed value; V_ref 1.30/1.27 V:
@@ -36,9 +36,11 @@ C {ipin.sym} -300 -260 0 0 {name=p7 lab=VCTRL}
 C {ipin.sym} -300 -230 0 0 {name=p8 lab=VBP}
 T {tail: pfet_01v8_lvt W/L 96/2 nf=24, 24 fingers of 4/2 against the replica
 tail's 16 (loads 6 units against 4); L=2 for the replica's current at the crossing too (R14), about
-37 uA at tt; wide, so VSD,sat is the weak-inversion 0.1 V. core_itail:
-I_tail/(3 I_CO) at the crossing 0.97/0.99/1.01 (ff, -40/27/85 C), but
-0.90-0.99 (tt) and 0.73-0.96 (ss): the crossing stack, see above} 180 -320 0 0 0.2 0.2 {}
+39 uA at tt; wide, so VSD,sat is the weak-inversion 0.1 V. Bench itail
+(project row +-0.3 %, missed): the period-averaged I_tail/(3 I_CO) at -40
+and 85 C against 27 C moves -1.92/+0.89 % (tt), -3.41/+1.52 % (ss_cold),
+-1.15/+0.66 % (ff_hot), code 32;
+the crossing stack, see above} 180 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MT L=2 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VBP}

@@ -30,10 +30,9 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here core_cand.tcl]
+source [file join $here .. lib ngpipe.tcl]
 
 namespace eval ::score {
-    variable ng ""
-    variable log ""
     variable corners {
         tt      {tt 1.8}
         ss_cold {ss 1.62}
@@ -47,42 +46,10 @@ namespace eval ::score {
 
 # ---------------------------------------------------------------- session
 proc ::score::open_session {deck logfile} {
-    variable ng
-    variable log
-    set log [open $logfile w]
-    set ng [open "|ngspice -p [list $deck] 2>@1" r+]
-    fconfigure $ng -buffering line
-    cmd "echo session open"
+    ::ngpipe::open_session $deck $logfile score
 }
-
-proc ::score::cmd {text} {
-    variable ng
-    variable log
-    puts $ng $text
-    puts $ng "echo @@end@@"
-    set out {}
-    while {1} {
-        if {[gets $ng line] < 0} {
-            error "score: ngspice ended during '$text'"
-        }
-        puts $log $line
-        if {[string trim $line] eq "@@end@@"} break
-        lappend out $line
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|failed!} $line]} {
-            flush $log
-            error "score: ngspice: [string trim $line] (during '$text')"
-        }
-    }
-    return $out
-}
-
-proc ::score::close_session {} {
-    variable ng
-    variable log
-    catch {puts $ng "quit"; flush $ng}
-    catch {close $ng}
-    close $log
-}
+interp alias {} ::score::cmd {} ::ngpipe::cmd
+interp alias {} ::score::close_session {} ::ngpipe::close_session
 
 # values LINES NAMES: a dict of "name = value" lines printed by ngspice.
 proc ::score::values {lines names} {

@@ -5,10 +5,9 @@
 # the mean frequency and every period's duty over the settled window.
 # Any ngspice error, a failed settling check or a failed measure is an error.
 source [file join [file dirname [info script]] .. .. meas clock.tcl]
+source [file join [file dirname [info script]] ngpipe.tcl]
 
 namespace eval ::ipsweep {
-    variable ng ""
-    variable log ""
     variable vdd 1.8
     # Transient length, measurement window and V_CTRL settling tolerance
     # (per-period means of V_CTRL within tol of the last one over the whole
@@ -44,43 +43,10 @@ proc ::ipsweep::write_deck {file} {
 }
 
 proc ::ipsweep::open_session {deck logfile} {
-    variable ng
-    variable log
-    set log [open $logfile w]
-    set ng [open "|ngspice -p [list $deck] 2>@1" r+]
-    fconfigure $ng -buffering line
-    cmd "echo session open"
+    ::ngpipe::open_session $deck $logfile ipsweep
 }
-
-# cmd TEXT: send one command, return its output lines; ngspice errors fail.
-proc ::ipsweep::cmd {text} {
-    variable ng
-    variable log
-    puts $ng $text
-    puts $ng "echo @@end@@"
-    set out {}
-    while {1} {
-        if {[gets $ng line] < 0} {
-            error "ipsweep: ngspice ended during '$text'"
-        }
-        puts $log $line
-        if {[string trim $line] eq "@@end@@"} break
-        lappend out $line
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|failed!} $line]} {
-            flush $log
-            error "ipsweep: ngspice: [string trim $line] (during '$text')"
-        }
-    }
-    return $out
-}
-
-proc ::ipsweep::close_session {} {
-    variable ng
-    variable log
-    catch {puts $ng "quit"; flush $ng}
-    catch {close $ng}
-    close $log
-}
+interp alias {} ::ipsweep::cmd {} ::ngpipe::cmd
+interp alias {} ::ipsweep::close_session {} ::ngpipe::close_session
 
 # point TEMP VDD CODE ?S1 S0?: set the conditions, run, measure; returns a
 # dict with f_mhz, duty (list), settled (time), the last period's means of

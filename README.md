@@ -20,11 +20,14 @@ VDD ─► bmref ─VBG─► ldo ─V_ref 1.30 V─┬────────�
 VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DONE
 ```
 
-Status: the whole circuit works at transistor level at the typical corner
-(schematic netlists, estimated wire loads). Corners are simulated but not
-closed: the ring's frequency and its temperature slope move with process
-more than the trim range covers at ff_hot (see the table and
-signoff/pending). Nothing is drawn yet. This is not a signed-off release.
+Status: the whole circuit works at transistor level at every locked corner
+(schematic netlists, estimated wire loads): frequency, trim, trim steps and
+drift after trim are met at tt, ss_cold and ff_hot, with the ring and the
+compensation cell designed together (docs/design-notes.md, "The
+co-designed core"). Open: the project's tail-ratio row (itail), sigma(f)
+before trim against its 2 % aim, the real-number model, logic bench and
+flow, and the drawn core (signoff/pending). Nothing is drawn yet. This is
+not a signed-off release.
 
 ## Results
 
@@ -106,7 +109,9 @@ the design-review records), `signoff sim signoff/tupclk.toml BENCH --corner tt`
 | tb/ | the counter's dead-clock and long-START bench (Icarus) |
 | tests/ | tcltest suite (tests/all.tcl), cases/, fixtures/, faults/ (planted faults) |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
-| docs/ | design notes, the design-review table |
+| docs/ | design notes: each failure (cause, fix), the sweep rounds, the attempts at missed rows |
+| doc/ | the design review (design_review.rst: every finding with its case, severity, fix and test) and the corner plan it read |
+| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch) |
 
 ## Cost of a frequency point
 

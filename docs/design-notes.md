@@ -218,31 +218,171 @@ falls with the cold.
 ### The trim ladder
 
 R201(c) = R(63) 1.9^((63-c)/63), R(63) = 31.1 kOhm at tt, written by
-`tclsh scripts/gen_comp.tcl -r63 31100 -span 1.9 -m218 4`: 63 segments and
-RFIX, each a series-parallel network of one unit res_high_po 0.69/1 (997
-ohm, 303 ppm/K at tt), worst segment 2 % from its geometric value, 381
-units; taps selected onto VREF by an 8 x 8 two-level pfet_01v8_lvt selector
-(coarse 40/0.35, tap 24/0.35, path Ron 423 ohm tt, taken out of RFIX);
-NAND3 decoders supplied from VDD, so an off switch's gate sits at VDD (R23)
-and an on gate at 0 V. The core gained a VDD pin for the decoders only
-(no VDD path into R201, R1). Trimmed codes (score bench): about 32 (tt),
-52 (ss_cold), 10 (ff_hot).
+scripts/gen_comp.tcl (`make comp-sch`; its defaults are the product's):
+63 segments and RFIX, each a series-parallel network of one unit
+res_high_po 0.69/3 (1939 ohm, 405 ppm/K at tt), worst segment 1.9 % from
+its geometric value, 443 units; taps selected onto VREF by an 8 x 8
+two-level pfet_01v8_lvt selector (coarse 40/0.35, tap 24/0.35, path Ron
+423 ohm tt, taken out of RFIX); NAND3 decoders supplied from VDD, so an off
+switch's gate sits at VDD (R23) and an on gate at 0 V. The core gained a
+VDD pin for the decoders only (no VDD path into R201, R1).
+
+- **The first ladder's unit, 0.69/1 (303 ppm/K: its head resistance has
+  no temperature term), left the cell's slope short of the ring's need at
+  the cold end** (score bench on the real ladder: +0.022/+0.004 mV/K at tt,
+  +0.033/+0.007 at ss_cold, +0.024/+0.003 at ff_hot; drift at -40 C
+  -1.8 % (tt), -2.1 % (ss_cold), -2.2 % (ff_hot), trim bench). Fix: the
+  0.69/3 unit (405 ppm/K): score +0.016/-0.006, +0.027/-0.005,
+  +0.018/-0.008 mV/K; drift at -40 C -1.78 % (ss_cold), -1.85 % (ff_hot).
+  The residue is curvature: the ring's need bends more between the cold
+  and hot spans (0.05 mV/K) than the cell's (0.03), which no uniform shift
+  removes.
+
+Trimmed codes (score bench): 32 (tt), 52-53 (ss_cold), 9-10 (ff_hot);
+tstep: steps 0.631-0.688 % (tt), 0.638-0.698 % (ss_cold), 0.609-0.664 %
+(ff_hot), reach up 20.6/8.8/35.1 %, down 20.4/28.5/9.4 % (signoff sim
+tstep, schematic, before the converter's change, which moves f by
++0.07 %).
 
 ### Mismatch
 
 DC block runs of the replica and compensation cell (benches/blk/rep_mc.tcl,
-40 kit mismatch samples, tt, VSEL 0.7512 V, code 32; the variants below
-were the same deck on edited copies of the replica): the replica's
-one-unit loads gave sigma(V_CTRL - VSEL) 9.6 mV, about 8 % of f at
-g = 8.4/V, and V_COMP 2.0 mV (four-unit M218). Amplifier devices four times
-larger alone: 9.2 mV. Loads at four units with the tails and pair scaled:
-4.6 mV; six units (the ring's scale): 4.6 mV with the amplifier as it is,
-4.0 mV with it four times larger. The replica now runs at the ring's scale
-(tail 96/2, pair 3.5/0.35, six-unit loads: +65 uA; rep_mc 40 tt: 4.64
-mV and V_COMP 2.00 mV). sigma(f) before trim
-stays near 4 % against the 2 % aim: with 9.2 mV of V_CTRL for one-unit
-loads falling as 1/sqrt(units), the aim needs about fifty units a load
-device, some 650 uA in the replica against the 0.8 mA idd row.
+`make repmc`: 40 kit mismatch samples, tt, VSEL 0.7512 V, code 32; the
+variants were the same deck on edited copies of the replica):
+
+| replica | sigma(V_CTRL - VSEL) mV | replica current uA (tt) |
+|---|---|---|
+| one-unit loads, tails 16/2 (as swept) | 9.6 | 17 |
+| the same, amplifier devices four times larger | 9.2 | 17 |
+| three units, tails 48/2, pair 1.75/0.35 | 5.98 | 43 |
+| four units, tails 64/2, pair 2.35/0.35 | 5.35 | 56 |
+| four units, amplifier pair 32/2, mirror 16/2 | 4.81 | 56 |
+| six units, the ring's sizes | 4.64 | 82 |
+| six units, amplifier pair 32/2, mirror 8/4 (built) | 3.99 | 82 |
+
+sigma(V_COMP) is 2.0 mV (four-unit M218). Over the 20 drift_mc samples
+(trim bench, tt) the frequency at code 32 had a sigma of 6.5 % with
+one-unit loads, 3.6 % with six (first ladder), 4.2 % with four and 3.4 %
+as built (codes 25-44; drift_mc -2.64/+0.34 %, met); every sample trimmed
+with more than 3 % of range to spare. With four units (the
+plan's 60 uA replica budget) drift_mc missed its +-3 % stretch row at
+-3.26 % (sample 19, trimmed to code 48, at -40 C); so the replica is built
+at the ring's scale with the larger amplifier, 82 uA, over the plan's
+budget (signoff/pending), with idd at 0.8 mA's row and 0.5 mA's aim far
+off (see README).
+
+- **A 16/2 amplifier mirror put a systematic offset on V_CTRL** of
+  -0.9/-1.6/-2.1 mV at -40/27/85 C (tt, DC), against +0.3/0.0/-0.3 mV for
+  the old 4/2: at a quarter of the current density its Vsg no longer
+  matched the tails', so AM sat away from VBP. Fix: 8/4, the old density at
+  twice the area: +0.56/+0.21/-0.03 mV, same mismatch (3.99 mV).
+
+The 2 % aim for sigma(f) is missed: with 9.2 mV of V_CTRL for a one-unit
+replica falling as 1/sqrt(units), it needs about fifty units a load
+device, some 650 uA, against the 0.8 mA idd row; a larger unit for every
+load, M218 and the replica (W/L 2/2, a quarter of the mismatch variance)
+is the lever left, and it re-opens the score sweep.
+
+### The tail ratio (project row itail, missed)
+
+The ring's tail current averaged over 20 periods against 3 I_CO (bench
+itail, core at code 32) moves -1.92/+0.89 % (tt), -3.41/+1.52 %
+(ss_cold), -1.15/+0.66 % (ff_hot) between -40/85 C and 27 C, against
++-0.3 %. Cause: at the crossing the tail's V_SD falls to 0.11-0.17 V
+cold (weak-inversion VSD,sat about 0.1 V) and rises to 0.28-0.42 V hot,
+while the replica's tail sits at a fixed V_SD; the L=2 tail's output
+conductance turns that into a few percent. Attempts: L=2 tails in place
+of L=1 (r3, the row's first fix, as built); period averaging in place of
+the crossing value (R20: 0.90-0.99 at the crossing against -2.0/+0.9 %
+averaged, tt); and the replica at one, four and six units (no change
+to the ratio: -1.96, -2.00 and -1.92 % at -40 C, tt). Not tried: a cascoded tail (it
+needs V_ref headroom the crossing stack at ss/-40 does not have, R19). The drift
+rows are met with the ratio as it is, since the score measures the ring
+itself.
+
+### Convergence (make conv)
+
+benches/blk/conv.tcl runs the whole IP's frequency point (27 C, 1.8 V,
+code 32, schematic) at each corner's process at the benches' settings and
+at tighter ones. Against reltol 1e-5 with 50 ps steps: the trim and tstep
+setting (reltol 1e-4, 200 ps, 0.45 us) reads -0.022 % (tt), -0.018 %
+(ss_cold), -0.029 % (ff_hot); the clk setting (reltol 1e-4, 100 ps, 1.2 us)
+-0.001/+0.003/-0.005 %; reltol 1e-5 at 200 ps -0.021/-0.017/-0.027 %, so
+the residue is the time step, not reltol. Both settings are within the
+0.05 % aim; the [spice] option reltol=1e-4 of both configurations stays.
+(Run on the replica with four-unit loads; the ladder, ring and converter
+as built.) The first core's 0.6 % between reltol 1e-3 and 1e-4 (50.81
+against 51.12 MHz) was ngspice's default reltol; every bench now runs at
+1e-4.
+
+### Crossings (make crossings)
+
+`make crossings` (benches/crossings/run.tcl, outside CI) runs each block's
+shortest bench once at ss_cold_lv (ss, -40 C, 1.62 V, passives high),
+ff_hot_lv (ff, 85 C, 1.62 V, passives low), ss_rlow (ss, -40 C, 1.62 V,
+resistors and caps low) and ff_rhigh (ff, 85 C, 1.98 V, resistors and caps
+high), on the final schematic netlists. Nothing failed:
+
+| bench | ss_cold_lv | ff_hot_lv | ss_rlow | ff_rhigh |
+|---|---|---|---|---|
+| refstart ratio, V_ref | 1.0001, 1.3191 V | 1.0000, 1.2757 V | 0.9994, 1.3326 V | 1.0000, 1.2630 V |
+| ldo_ac PM (deg) | 112.2 | 93.6 | 105.8 | 88.9 |
+| rep_ac PM (deg) | 85.1 | 84.8 | 84.9 | 85.1 |
+| clk f at code 32 (MHz), duty, idd | 43.48, 50.2 %, 0.240 mA | 55.09, 50.2 %, 0.351 mA | 53.66, 50.0 %, 0.311 mA | 46.23, 50.6 %, 0.292 mA |
+| core_cross tail V_SD at the crossing, V_ref 1.30/1.27 V (mV) | 108/94 | 419/398 | 93/83 | 470/449 |
+| outmux_d2s duty (square drive) | 50.2 % | 50.0 % | 50.0 % | 50.6 % |
+| outmux_ron worst TG Ron (kOhm) | 13.3 | 4.4 | 13.3 | 2.9 |
+
+The passives-against-transistors corners put code 32 at 53.7 MHz (ss_rlow)
+and 46.2 MHz (ff_rhigh), inside the trim range (code 32 reaches about
+-20/+20 %, tstep). The slow-and-cold crossings leave the ring's tail at
+its weak-inversion VSD,sat at the crossing (93-108 mV at V_ref 1.30 V), the
+R19 margin that also drives the itail miss; the ring runs and the block
+rows hold there. The crossings' kit header lacked ss_cold_lv for the block
+decks (three FAILED lines on the first run); scripts/kit_header.tcl now
+names it.
+
+## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
+
+- **d2s duty 47.0% at ff/85/1.98:** a plain five-transistor load left the
+  internal node at 0-1.29 V, since the off input device still conducts with
+  its gate at 0.9 V. Fix: a symmetric mirrored load: 49.4-50.4% over
+  corners and crossings (outmux_d2s).
+- **Make delay 40 ns** with 150 kOhm and the inverter at VDD/2, under the
+  50 ns minimum. Fix: 240 kOhm and a skewed long-channel inverter: 60-93 ns
+  over process, temperature and supply.
+- **The tester pad dumps its charge into the observed node.** The 22 pF on
+  ATEST holds its last level (the meter's time constant is 2.2 ms) and moves
+  V_COMP by 265-287 mV when the observe switch closes (outmux_r9, schematic,
+  three corners), over 1 us to recover. Fix in the tester sequence: in mode
+  00 the source pre-charges the pad to the nominal V_COMP and is taken off
+  before mode 10 (tmode). A fix inside the IP (a buffer pre-charging ATEST
+  during the make delay) is not built.
+- **tmode's mode-10 reading at ss_cold** moved 0.056 mV per 100 ns at the end
+  of a 1.8 us dwell (pre-charge 15 mV off, about 13 kOhm x 22 pF). Fix: the
+  dwell in mode 10 is 2.8 us; a reading that has not settled voids the run.
+- **Duty 54.6 % at ff_hot** (clk, ff_hot, schematic), from the converter:
+  at ff/85 C/1.98 V the ring's 0.42 V crossing and the nfet_01v8 diodes
+  (0.80 V) left the input pair 0.14 V and in triode, so OA's gain was about
+  7, and OA balances at VDD - Vsg(M7) = 1.43 V rather than at the
+  inverter's 0.99 V: OUT switched 80 mV off the crossing. The block deck
+  with 0.9 V square edges (outmux_d2s) had hidden it; benches/blk/
+  d2s_ring.sp drives the converter with the ring's own waveforms at each
+  corner and reproduces the IP within 0.1 %. Fix: nfet_01v8_lvt diodes and
+  copies, a mirror-image second output OA2, and a second stage comparing OA
+  with OA2: 50.2-50.4 % at the three corners (clk), +27 uA at ff_hot.
+- **Failed tries on the way** (d2s_ring, three corners): lower-Vt or wider
+  diodes alone, 53.0 % at ff; longer mirrors, ss fell to 48.3 % (the X
+  pole); a one-sided second stage against a fixed sink, or a push-pull
+  second stage, 55-58 % (the slow mirror edge and the slow sink edge added
+  on the same OUT edge). Only the mirror-image pair was symmetric at every
+  corner.
+- **tmode's windows were too short for the corner work's core:** at
+  ss_cold V_ref still moved 0.15 mV a 100 ns at 0.4 us (the larger
+  replica's load) and 15 periods at 43 MHz did not fit 0.95-1.3 us; at
+  ss_cold and ff_hot V_CTRL moved 0.107 mV in force mode before the
+  window. Fix: each mode longer (01 to 0.8 us, 00 to 1.8 us, 10 to
+  4.8 us, 11 to 6.0 us) with the windows moved with them.
 
 ## Benches
 
