@@ -166,8 +166,8 @@ R13 The node capacitor moves with temperature
   the core score, its charge over the swing stated from a charge run.
   Test: the charge run of benches/blk/core_score.tcl (``make score``),
   which reads the node caps from the dcell netlist. Result: nfet_01v8 35/1
-  to VSS holds 141.6/154.8/165.5 fF per volt over the swing at -40/27/85 C
-  (tt); its share of the ring's need is +0.132/+0.164 mV/K, taken into the
+  to VSS holds 141.5/154.8/165.5 fF per volt over the swing at -40/27/85 C
+  (tt); its share of the ring's need is +0.130/+0.161 mV/K, taken into the
   score on purpose. Status: closed for the schematic.
 
 R14 The loads do not match M218
@@ -197,9 +197,9 @@ R16 The drift budget did not close
   R201's curvature and a mismatch line. Severity: project (budget).
   Fix: lines summed worst case to +-2 % with a mismatch line. Test: the
   drift row at every corner and drift_mc. Result (trim bench, schematic):
-  drift -1.81/+0.34 % (tt, first ladder; see README for the final
-  figures), -1.78/+0.06 % (ss_cold), -1.85/+0.05 % (ff_hot), the -40 C
-  end worst at every corner; drift_mc -2.61/+0.59 % over 20 samples (tt).
+  drift -1.36/+0.05 % (tt), -1.74/+0.06 % (ss_cold), -1.73/+0.05 %
+  (ff_hot), the -40 C end worst at every corner; drift_mc -2.64/+0.34 %
+  over 20 samples (tt; CI's signoff run).
   Status: the rows are met; the budget's lines are not re-summed (the
   measured drift stands in for them).
 
@@ -217,7 +217,7 @@ R18 The symmetric-load stage does not settle
   needed slope against the cell's slope at each corner's trimmed code.
   Test: project row score (bench score: the ring's need and the real
   cell's slope at the corner's trimmed code), and the sweep rounds of
-  docs/design-notes.md. Result: +0.016/-0.006 (tt), +0.027/-0.005
+  docs/design-notes.md. Result: +0.016/-0.006 (tt), +0.026/-0.005
   (ss_cold), +0.018/-0.008 mV/K (ff_hot) against +-0.04. Status: closed
   for the schematic.
 
@@ -271,7 +271,7 @@ R21 L=2 tails push VBP below the replica amplifier's range at ss/-40
   tails are L=2 (96/2 nf=24) for the itail ratio. Test: rep_ac at
   ss_cold, codes 0/32/63. Result: VBP 0.52 V at ss_cold (above the 0.42 V
   the review feared, since the wide tail works in weak inversion), pm_rep
-  89 deg at every corner and code; f_run met. Status: closed for the
+  84.4-85.5 deg at every corner and code; f_run met. Status: closed for the
   schematic.
 
 R22 The plan's current density doubles the ring current
@@ -282,9 +282,9 @@ R22 The plan's current density doubles the ring current
   tt/ss -40/ff 27), I_CO about 20-22 uA with four units, R201 about
   22 kOhm. Severity: margin (budget). Fix: state V_COMP, I_CO and R201 at
   each corner's trimmed point. Test: benches/blk/core_score.tcl (``make
-  score``). Result: V_COMP 0.752/0.782/0.723 V, I_CO 12.9/13.5/12.4 uA,
-  R201 42.5/38.4/46.7 kOhm (tt/ss_cold/ff_hot); ring and replica about
-  170 uA at tt. Status: closed (stated).
+  score``). Result: V_COMP 0.753/0.782/0.724 V, I_CO 13.1/13.6/12.6 uA,
+  R201 41.8/38.0/45.7 kOhm (tt/ss_cold/ff_hot, the ring's 50 MHz point);
+  ring and replica 191-201 uA. Status: closed (stated).
 
 R23 Off selector switches leak into the lower taps at ff/85
   Failing case (deck B): a pfet_01v8_lvt with gate = well = V_ref leaks
@@ -298,7 +298,7 @@ R23 Off selector switches leak into the lower taps at ff/85
   at VDD the leakage is 1.4e-5 of the gate-at-V_ref case, so L 1 is not
   needed). The core gained a VDD pin for the decoders; the architecture's
   block table still gives the cell without it (signoff/pending,
-  arch_comp_pins). Test: drift at ff_hot (trim bench). Result: -1.85/+0.05
+  arch_comp_pins). Test: drift at ff_hot (trim bench). Result: -1.73/+0.05
   %, the hot end the smaller. Status: closed for the schematic.
 
 R24 Switch Ron's temperature term and the unit's end resistance move the cell's slope
@@ -313,7 +313,7 @@ R24 Switch Ron's temperature term and the unit's end resistance move the cell's 
   tupclk_comp itself at the two codes bracketing each corner's point.
   Result: the L 1 unit (303 ppm/K) left the cell 0.022-0.033 mV/K short of
   the need at the cold end; the L 3 unit (405 ppm/K) moved it -0.005/
-  -0.009 mV/K (cold/hot) and the score to 0.027 mV/K. Status: closed for
+  -0.009 mV/K (cold/hot) and the score to 0.026 mV/K. Status: closed for
   the schematic.
 
 R25 A coarse/fine ladder with a fixed fine set fails trim_step
@@ -324,9 +324,9 @@ R25 A coarse/fine ladder with a fixed fine set fails trim_step
   (trim_step). Fix: a 64-tap geometric string with a two-level selector,
   or pieces whose LSB scales with the piece. Built: 64-tap geometric
   string, 8 x 8 selector (scripts/gen_comp.tcl), worst segment 1.9 % from
-  geometric. Test: tstep at every corner. Result (first ladder, L 1
-  units): steps 0.630-0.695 % (tt), 0.638-0.705 % (ss_cold), 0.610-0.671 %
-  (ff_hot), all positive; final figures in README. Status: closed for the
+  geometric. Test: tstep at every corner. Result (CI's signoff run):
+  steps 0.629-0.687 % (tt), 0.637-0.700 % (ss_cold), 0.608-0.668 %
+  (ff_hot), all positive; reach up 8.98-35.4 %, down 9.24-28.4 %. Status: closed for the
   schematic.
 
 R26 A curvature term in VBG must cancel process, not only temperature

@@ -31,46 +31,53 @@ not a signed-off release.
 
 ## Results
 
-Figures of the whole sign-off run in CI's `.ci/run` on a clean clone
-(`signoff run signoff/tupclk.toml`,
-schematic netlists with estimated wire loads, nothing extracted yet), worst
-over the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot
-(ff, 85 C, 1.98 V) unless a corner is named. The locked limit is the
-specification's; "missed" rows stand in signoff/pending.
+Figures of the whole sign-off run in CI's `.ci/run` on a clean clone of
+this commit's design (`signoff run signoff/tupclk.toml`, schematic netlists
+with estimated wire loads, nothing extracted yet), worst over the corners
+tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and caps high) and
+ff_hot (ff, 85 C, 1.98 V, resistors and caps low) unless a corner is named.
+The locked limit is the specification's; rows not met stand in
+signoff/pending.
 
 | row | limit | figure (bench, corner) | status |
 |---|---|---|---|
-| f_typ | 47.5-52.5 MHz at tt | 51.13 MHz (clk, tt) | met |
-| f_run | 35-65 MHz | 50.61 (ss_cold) to 73.86 MHz (ff_hot) (clk) | missed at ff_hot |
-| duty | 45-55% | 50.0-54.4%, worst 54.36% (clk, ff_hot) | met |
-| idd | <= 0.8 mA at tt | 0.239 mA (clk, tt) | met |
-| trim | +-1% | -0.06% (ss_cold, code 45), +0.03% (tt, code 28), +6.51% (ff_hot: code 0) (trim) | missed at ff_hot |
-| trim_step | 0.5-0.8% | 0.42-0.73%, one negative step at ff_hot (tstep) | missed |
-| trim_up | >= 3% | 12.8% (ss_cold) to 48.5% (ff_hot) (tstep) | met |
-| trim_down | >= 3% | 21.4% (ss_cold) down to -6.5% (ff_hot) (tstep) | missed at ff_hot |
-| drift | +-5% | +5.9% (tt, 85 C), +9.7% (ss_cold, -40 C), +23.1% (ff_hot, 85 C) (trim) | missed |
-| drift_mc (stretch) | +-3%, 20 samples at tt | up to +10.3% (trim, tt samples) | missed, stretch |
-| pm_ldo | >= 45 deg | 79.8 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | met |
-| pm_rep | >= 45 deg | 77.7 deg worst (rep_ac, ss_cold) | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 7.6 dB (ss_cold), 9.2 dB (tt), 11.0 dB (ff_hot) (ldo_psrr with the IP's own load, signoff sim after the CI run) | missed, stretch |
-| startup | +-2% from 5 us | -0.23% worst (startup, ss_cold) | met |
-| ref_start | 0.98-1.02 | 1.0000 (refstart, all corners) | met |
-| observe | +-2 mV | -0.11 mV worst (tmode, ss_cold) | met |
-| force | +-1% | -0.18% worst (tmode, ss_cold) | met |
-| count16 | +-1 count | -0.81 (tt), +0.02 (ss_cold), +0.82 (ff_hot) (cnt, Verilator in d_cosim) | met |
+| f_typ | 47.5-52.5 MHz at tt | 49.45 MHz (clk, tt) | met |
+| f_run | 35-65 MHz | 43.48 (ss_cold) to 55.14 MHz (ff_hot) (clk, code 32) | met |
+| duty | 45-55% | 50.16-50.41% (clk, ff_hot worst) | met |
+| idd | <= 0.8 mA at tt | 0.301 mA (clk, tt) | met |
+| trim | +-1% | +0.18% (tt, code 34), +0.17% (ss_cold, code 50), +0.09% (ff_hot, code 15) (trim) | met |
+| trim_step | 0.5-0.8% | 0.608-0.700%, every step positive (tstep, all 63 steps at each corner) | met |
+| trim_up | >= 3% | 8.98% (ss_cold) to 35.4% (ff_hot) (tstep) | met |
+| trim_down | >= 3% | 9.24% (ff_hot) to 28.4% (ss_cold) (tstep) | met |
+| drift | +-5% | -1.36/+0.05% (tt), -1.74/+0.06% (ss_cold), -1.73/+0.05% (ff_hot), worst at -40 C (trim) | met (aim +-2% met) |
+| drift_mc (stretch) | +-3%, 20 samples at tt | -2.64/+0.34% (trim, tt samples; codes 25-44) | met |
+| pm_ldo | >= 45 deg | 85.7 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | met |
+| pm_rep | >= 45 deg | 84.7 deg worst (rep_ac, tt) | met |
+| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.6 dB (ff_hot) (ldo_psrr, the IP's own load) | missed, stretch |
+| startup | +-2% from 5 us | 0.019% worst (startup, ss_cold) | met |
+| ref_start | 0.98-1.02 | 0.9999-1.0000 (refstart) | met |
+| observe | +-2 mV | -0.045 mV worst (tmode, tt) | met |
+| force | +-1% | -0.056% worst (tmode, tt) | met |
+| count16 | +-1 count | -0.11 (tt), +0.43 (ss_cold), -0.23 (ff_hot) (cnt, Verilator in d_cosim) | met |
 | model, long_gate | +-1%, +-1 count | model not built | pending |
 | logic_bench, flow_* | 0 failures, slack >= 0, 0 violations | logic bench and flow not built | pending |
-| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.96-54.76% (trim, ff_hot worst) | met |
-| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 78.2 deg worst (ldo_ac, ff_hot, code 0) | met |
-| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 77.5 deg worst (rep_ac, ss_cold, code 0) | met |
-| startup_ends (project) | +-2% at codes 0, 63 | -0.28% worst (startup, ss_cold, code 63) | met |
+| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.88-50.38% (trim) | met |
+| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 82.7 deg worst (ldo_ac, ff_hot, code 0) | met |
+| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.4 deg worst (rep_ac, tt, code 0) | met |
+| startup_ends (project) | +-2% at codes 0, 63 | 0.034% worst (startup, ss_cold, code 63) | met |
+| vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | met |
+| score (project) | +-0.04 mV/K | +0.016/-0.006 (tt), +0.026/-0.005 (ss_cold), +0.018/-0.008 (ff_hot) (score) | met |
+| itail (project) | +-0.3% | -1.92/+0.89% (tt), -3.41/+1.52% (ss_cold), -1.15/+0.66% (ff_hot) (itail, code 32) | missed (pending) |
+| core_f (tupclk_core) | 35-65 MHz at code 32 | met on the schematic (core); no layout yet | pending |
 
-What the corners show: the ring's frequency and its temperature slope move
-with process more than the plan's budget (untrimmed spread at 27 C about 0.90
-to 1.22 against 0.84-1.16, benches/blk/core_codes.sp block runs, schematic), so ff_hot runs 74 MHz at code 32 and cannot be
-trimmed down to 50 MHz, and the drift after trim is met at no corner. The
-cause and three recorded attempts are in docs/design-notes.md; this is the
-work of the corner issue.
+What the corners show: with the ring and the compensation cell designed
+together (score row), the drift after trim stays within +-1.8% at every
+corner, the -40 C end worst, and every corner trims (codes 15-50 of 0-63)
+with at least 9% of range left. Open: the tail-ratio row, sigma(f) before
+trim (3.4% against the 2% aim) and the LDO's supply rejection (stretch);
+the plan's replica budget and the compensation cell's pins differ from
+shared/architecture.md (signoff/pending). The crossings (make crossings)
+and the convergence check (make conv) are recorded in docs/design-notes.md.
 
 ## Commands
 
@@ -91,11 +98,17 @@ does not contain. signoff's last line is its verdict: only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list (signoff/pending), which CI prints.
 
-Other targets: `make netlist` (xschem leaves to build/xschem), `make cosim`
-(the counter for ngspice's d_cosim), `make test` (tcltest only),
-`make blk DECK=benches/blk/NAME.sp CORNER=tt|ss_cold|ff_hot` (block runs of
-the design-review records), `signoff sim signoff/tupclk.toml BENCH --corner tt`
-(one bench at one corner).
+Other targets: `make netlist` (xschem leaves to build/xschem),
+`make core-netlist` (the core as one file, for signoff/tupclk_core.toml),
+`make cosim` (the counter for ngspice's d_cosim), `make test` (tcltest
+only), `make blk DECK=benches/blk/NAME.sp CORNER=tt|ss_cold|ff_hot` (block
+runs of the design-review records), `signoff sim signoff/tupclk.toml BENCH
+--corner tt` (one bench at one corner). Outside CI, with their results in
+docs/design-notes.md: `make score` (the ring/cell co-design score table),
+`make repmc` (the replica's and cell's mismatch), `make crossings` (each
+block's shortest bench at the crossing corners), `make conv` (the frequency
+against reltol and time step); `make comp-sch` re-writes the generated
+compensation cell from scripts/gen_comp.tcl.
 
 ## Files
 
@@ -119,23 +132,28 @@ A frequency point of the trim and tstep benches is the whole IP (every leaf
 as transistors, schematic) run 0.45 us from its operating point with a small
 .ic offset on one ring node, settled (V_CTRL's per-period means within
 0.1 mV over the last 0.25 us) and measured over that window, at 200 ps
-largest step with KLU, in one ngspice session per corner. Measured with
-benches/blk/ipsweep_r1r7.tcl at tt on an otherwise idle machine: 3.1-3.4 s
-of one core a point (the same points at 100 ps and 0.55 us took 6.3-7.7 s).
-The single-run decks use 100 ps steps.
+largest step with KLU, in one ngspice session per corner. In the CI run
+below a point took 11.2 s of one core (8 runs at once); the first circuit's
+took 3.1-3.4 s on an idle machine. The compensation cell's ladder (443 unit
+resistors, 184 MOS of selector and decoders) and the larger replica and
+converter make the difference. The single-run decks use 100 ps steps.
 
-| bench | runs (corners x samples x codes) | simulated per run | one run, one core |
+| bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI) |
 |---|---|---|---|
-| clk | 3 | 1.2 us | about 15 s |
-| trim | 3 + 20 mismatch samples at tt | 16 points | about 1 min |
-| tstep | 3 | 64 points | about 3.5 min |
-| startup | 3 x 3 codes (32, 0, 63) | 15 us from a ramp | about 3 min |
-| tmode | 3 | 5.2 us | about 4 min |
-| cnt | 3 | 11.3 us with the counter in d_cosim | about 3 min |
+| clk | 3 | 1.2 us | about 45 s |
+| trim | 3 + 20 mismatch samples at tt | 16 points | about 3 min |
+| tstep | 3 | 64 points | about 12 min |
+| startup | 3 x 3 codes (32, 0, 63) | 15 us from a ramp | about 7.5 min |
+| tmode | 3 | 6.0 us | about 3.5 min |
+| cnt | 3 | 11.3 us with the counter in d_cosim | about 8 min |
+| itail | 3 | 3 x 3 us of the core | about 2.3 min |
+| score | 3 | 12-14 transients of the ring, 3 us each | about 1.6 min |
 | ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
-| ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
+| ldo_psrr, refstart, vref_t | 3 | ac; 105 us of the reference alone; operating points | seconds |
 
-The whole `.ci/run` on a clean clone (set-up, build, tests and the whole
-`signoff run`) took 14.9 minutes of wall time on 8 cores (97 minutes of
-CPU); before the sweep points were cut from 0.55 us at 100 ps to 0.45 us
-at 200 ps it took 20.6 minutes.
+The whole `.ci/run` on a clean clone (set-up, build, tests and both
+`signoff run`s) took 35.6 minutes of wall time on 8 cores (the whole-IP
+sign-off 34.5 of them; about 224 minutes of CPU, summed from each run's
+time), over the 30-minute aim (signoff/pending, ci_time);
+on a 2-core machine expect about two hours. Before the corner work it took
+14.9 minutes (97 minutes of CPU).

@@ -171,21 +171,23 @@ Best score of each round, with the candidate's name:
 The per-candidate tables of r1-r3b were written under build/sweep/, which
 is not committed, and were lost with the machine they ran on; only the
 scores above were kept. The chosen core's table was made again on the
-product leaves (`tclsh benches/blk/core_score.tcl product`, replica at the
-ring's scale, see Mismatch below):
+product leaves as built (`make score`; cell column: M218 against one
+res_high_po of the solved length, so the bench `score` on the real ladder
+reads a little differently):
 
 | corner | VSEL0 V | f -40/27/85 C MHz at VSEL0 | need cold/hot mV/K | cell cold/hot | diff | drift -40/85 % (by the score) | g 1/V | R201 kOhm |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.7516 | 35.42/49.97/58.42 | -0.463/-0.407 | -0.452/-0.423 | +0.011/-0.016 | -0.74/-0.65 | 8.38 | 42.51 |
-| ss_cold | 0.7817 | 36.36/50.00/57.90 | -0.455/-0.396 | -0.433/-0.409 | +0.022/-0.013 | -1.42/-0.50 | 7.93 | 38.35 |
-| ff_hot | 0.7227 | 34.42/50.00/58.44 | -0.481/-0.417 | -0.468/-0.435 | +0.012/-0.017 | -0.89/-0.70 | 8.57 | 46.65 |
+| tt | 0.7511 | 35.33/49.97/58.57 | -0.464/-0.409 | -0.453/-0.424 | +0.011/-0.015 | -0.78/-0.62 | 8.45 | 42.79 |
+| ss_cold | 0.7806 | 36.16/50.00/58.14 | -0.456/-0.397 | -0.435/-0.411 | +0.021/-0.014 | -1.40/-0.54 | 8.09 | 38.87 |
+| ff_hot | 0.7223 | 34.39/50.00/58.54 | -0.482/-0.419 | -0.469/-0.435 | +0.013/-0.017 | -0.93/-0.67 | 8.60 | 46.86 |
 
-Score 0.022 mV/K (aim 0.015, row 0.04). n = |dln f/dln R201| 0.646/0.627/
-0.644; untrimmed f at tt's code-32 R201 0.868 (ss_cold) to 1.157 (ff_hot)
-x 50 MHz. Charge run (R13): the node cap nfet_01v8 35/1 to VSS holds
-141.6/154.8/165.5 fF per volt over the swing at -40/27/85 C (tt); its
-share of the need is +0.132/+0.164 mV/K, used on purpose against the
-loads' own temperature term.
+Score 0.021 mV/K (aim 0.015, row 0.04). n = |dln f/dln R201| 0.650/0.638/
+0.645; untrimmed f at tt's code-32 R201 0.870 (ss_cold) to 1.156 (ff_hot)
+x 50 MHz; V_CTRL - VSEL +0.43/+0.12/+0.73 mV; ring and replica 196/201/191
+uA. Charge run (R13): the node cap nfet_01v8 35/1 to VSS holds
+141.5/154.8/165.5 fF per volt over the swing at -40/27/85 C (tt); its share of the
+need is +0.130/+0.161 mV/K (ss_cold +0.128/+0.162, ff_hot +0.134/+0.174), used on purpose against the loads' own
+temperature term.
 
 The chosen core (r3c): pair pfet_01v8_lvt 3.5/0.35 in its own wells;
 tails pfet_01v8_lvt 96/2 nf=24; loads six units of nfet_01v8 1/1 a device;
@@ -232,17 +234,18 @@ VDD pin for the decoders only (no VDD path into R201, R1).
   the cold end** (score bench on the real ladder: +0.022/+0.004 mV/K at tt,
   +0.033/+0.007 at ss_cold, +0.024/+0.003 at ff_hot; drift at -40 C
   -1.8 % (tt), -2.1 % (ss_cold), -2.2 % (ff_hot), trim bench). Fix: the
-  0.69/3 unit (405 ppm/K): score +0.016/-0.006, +0.027/-0.005,
-  +0.018/-0.008 mV/K; drift at -40 C -1.78 % (ss_cold), -1.85 % (ff_hot).
+  0.69/3 unit (405 ppm/K): score +0.016/-0.006, +0.026/-0.005,
+  +0.018/-0.008 mV/K; drift at -40 C -1.36 % (tt), -1.74 % (ss_cold),
+  -1.73 % (ff_hot) with the final replica (CI's signoff run).
   The residue is curvature: the ring's need bends more between the cold
   and hot spans (0.05 mV/K) than the cell's (0.03), which no uniform shift
   removes.
 
-Trimmed codes (score bench): 32 (tt), 52-53 (ss_cold), 9-10 (ff_hot);
-tstep: steps 0.631-0.688 % (tt), 0.638-0.698 % (ss_cold), 0.609-0.664 %
-(ff_hot), reach up 20.6/8.8/35.1 %, down 20.4/28.5/9.4 % (signoff sim
-tstep, schematic, before the converter's change, which moves f by
-+0.07 %).
+Trimmed codes: 34 (tt), 50 (ss_cold), 15 (ff_hot) on the whole IP (trim
+bench; the score bench, with an ideal 1.30 V V_ref, finds 32, 52, 9).
+tstep: steps 0.629-0.687 % (tt), 0.637-0.700 % (ss_cold), 0.608-0.668 %
+(ff_hot), every one positive; reach up 20.8/9.0/35.4 %, down 20.2/28.4/
+9.2 % (CI's signoff run, schematic).
 
 ### Mismatch
 
