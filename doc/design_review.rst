@@ -245,8 +245,8 @@ R19 The narrower pair closes the crossing stack at ss/-40/1.62
   Severity: locked (drift at ss_cold). Fix: size the pair by the stack
   first (tail V_SD >= 0.2 V at ss/-40 with V_ref 1.27 V: about 15-20 um
   at 22.5 uA) and take ff's need from other levers. Not taken as
-  written: the score needed the 3.5/0.35 pair (wider pairs moved ff's need
-  away from the cell's). Test: benches/blk/core_cross_vsel.sp (VSEL at
+  written: the sweep chose the 3.5/0.35 pair by the score (the plan's own
+  runs had the narrower pair moving ff's need towards the cell's). Test: benches/blk/core_cross_vsel.sp (VSEL at
   the trimmed value, VDD 1.62) and core_cross in ``make crossings``.
   Result: at ss/-40 the tail keeps 121/102 mV at the crossing (V_ref
   1.30/1.27 V), its weak-inversion VSD,sat; f moves -0.13 % per 10 mV of

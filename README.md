@@ -152,7 +152,8 @@ converter make the difference. The single-run decks use 100 ps steps.
 | ldo_psrr, refstart, vref_t | 3 | ac; 105 us of the reference alone; operating points | seconds |
 
 The whole `.ci/run` on a clean clone (set-up, build, tests and both
-`signoff run`s) took 35.6 minutes of wall time on 8 cores (the whole-IP
+`signoff run`s) took 35.6 and 32.2 minutes of wall time on 8 cores in two
+clean-clone runs (the first run's whole-IP
 sign-off 34.5 of them; about 224 minutes of CPU, summed from each run's
 time), over the 30-minute aim (signoff/pending, ci_time);
 on a 2-core machine expect about two hours. Before the corner work it took
