@@ -282,9 +282,9 @@ R22 The plan's current density doubles the ring current
   tt/ss -40/ff 27), I_CO about 20-22 uA with four units, R201 about
   22 kOhm. Severity: margin (budget). Fix: state V_COMP, I_CO and R201 at
   each corner's trimmed point. Test: benches/blk/core_score.tcl (``make
-  score``). Result: V_COMP 0.753/0.782/0.724 V, I_CO 13.1/13.6/12.6 uA,
-  R201 41.8/38.0/45.7 kOhm (tt/ss_cold/ff_hot, the ring's 50 MHz point);
-  ring and replica 191-201 uA. Status: closed (stated).
+  score``). Result: V_COMP 0.751/0.781/0.722 V, I_CO 12.8/13.4/12.3 uA,
+  R201 42.8/38.9/46.9 kOhm (tt/ss_cold/ff_hot, the ring's 50 MHz point,
+  core as built); ring and replica 191-201 uA. Status: closed (stated).
 
 R23 Off selector switches leak into the lower taps at ff/85
   Failing case (deck B): a pfet_01v8_lvt with gate = well = V_ref leaks

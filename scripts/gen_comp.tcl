@@ -185,7 +185,7 @@ Ron of the path about [format %.0f $ron] ohm tt ([format %.1f [expr {100 * $ron 
 Gate drivers (two 3-to-8 NAND3 decoders) are supplied from VDD: an on gate is at 0 V (Ron free of VDD),
 an off gate at VDD, so an off switch leaks 1e-5 of what it does with its gate at VREF (R23). The gate
 is not a path: no VDD path into R201 (R1 as reworded). The lowest switched node is T63 at code 0,
-1.03-1.07 V over corners (comp_dc): there its switch is off, gate at VDD; a conducting switch always
+1.01-1.05 V over -40..85 C at tt, ss_cold, ff_hot (block run comp_dc): there its switch is off, gate at VDD; a conducting switch always
 sits at VREF - I*Ron (about 1.29 V), whatever the code.
 M218: $m218 units (mult) of nfet_01v8 W/L 1/1 nf=1 (the unit of the ring's and replica's loads), diode-connected;
 I_CO about [format %.0f $i32] uA at code 32 for 0.5 V across R201.} 40 -1400 0 0 0.3 0.3 {}"

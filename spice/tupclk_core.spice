@@ -3,7 +3,7 @@
 * VCOMP and VSEL are separate ports: the test mux sits between them at the
 * top level. M218 (in tupclk_comp), the replica's loads and the ring's loads
 * are one unit nfet_01v8 W/L 1/1: M218 4 units, each ring load device 6,
-* each replica load device 4 (R14), so I_tail = 3 I_CO. Ring and cell are
+* each replica load device 6 (R14), so I_tail = 3 I_CO. Ring and cell are
 * co-designed (benches/blk/core_score.tcl): at each corner's trimmed point
 * the ring's needed V_COMP slope and the cell's (the real ladder at the
 * trimmed code) agree within 0.026 mV/K over -40..27 and 27..85 C (bench

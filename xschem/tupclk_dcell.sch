@@ -21,11 +21,11 @@ Current: tail about 39 uA at tt (ring and replica 197 uA at VSEL 0.751 V).
 Worst stack (design review R5), the crossing: both gates near V_CTRL/2,
 V_ref >= V_CTRL/2 + Vsg,lvt(I/2) + Vsd,sat(tail). Block run
 core_cross_vsel, VDD 1.62, VSEL at the corner's trimmed value; V_ref 1.30/1.27 V:
-ss/-40: gates 0.49 V at the crossing, Vsg 0.69 V, tail VSD 121/102 mV
-(replica tail 358/328 mV); tt/27 (1.8 V) 268/241 mV; ff/85 410/380 mV.
+ss/-40: Vsg 0.69 V at the crossing, tail VSD 120/103 mV (replica tail
+369/339 mV); tt/27 (1.8 V) 266/239 mV; ff/85 407/376 mV.
 At ss/-40 the tail sits at its weak-inversion VSD,sat (about 0.1 V) at each
 crossing: the stack does not close there (open, design notes); f moves
--0.13% per 10 mV of V_ref at that point, +0.02% at tt and ff.} 40 -1000 0 0 0.3 0.3 {}
+-0.12% per 10 mV of V_ref at that point, +0.02% at tt and ff.} 40 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VREF}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -330 0 0 {name=p3 lab=INP}
@@ -34,8 +34,8 @@ C {opin.sym} -240 -330 0 0 {name=p5 lab=OUTP}
 C {opin.sym} -240 -300 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -300 -260 0 0 {name=p7 lab=VCTRL}
 C {ipin.sym} -300 -230 0 0 {name=p8 lab=VBP}
-T {tail: pfet_01v8_lvt W/L 96/2 nf=24, 24 fingers of 4/2 against the replica
-tail's 16 (loads 6 units against 4); L=2 for the replica's current at the crossing too (R14), about
+T {tail: pfet_01v8_lvt W/L 96/2 nf=24, the replica tail's size (the replica
+is at the ring's scale); L=2 for the replica's current at the crossing too (R14), about
 39 uA at tt; wide, so VSD,sat is the weak-inversion 0.1 V. Bench itail
 (project row +-0.3 %, missed): the period-averaged I_tail/(3 I_CO) at -40
 and 85 C against 27 C moves -1.92/+0.89 % (tt), -3.41/+1.52 % (ss_cold),
@@ -62,7 +62,7 @@ C {lab_pin.sym} 320 0 0 1 {name=l12 lab=CS}
 T {symmetric loads, each side a diode and a VCTRL-gated device of 6 units each
 (mult=6: six unit devices drawn side by side, one instance here; the kit's
 mismatch scales with 1/sqrt(mult), as for six): the unit is nfet_01v8 W/L 1/1
-nf=1, the same as M218 (4 units) and the replica's loads (1 unit each),
+nf=1, the same as M218 (4 units) and the replica's loads (6 units each),
 ratios by count (R14). Six units set the
 loads' overdrive at 50 MHz (VSEL 0.72-0.78 V at the three corners), where
 the cell's slope (-0.41 to -0.47 mV/K) meets the ring's need} 0 110 0 0 0.2 0.2 {}

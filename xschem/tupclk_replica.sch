@@ -17,7 +17,7 @@ the replica's tail carries the ring tail's current. Full scale and a four
 times larger amplifier for mismatch (R27; benches/blk/rep_mc.tcl, 40 kit
 mismatch samples, DC, tt): sigma(V_CTRL - VSEL) 9.6 mV with one-unit
 loads (about 8 % of f before trim), 5.35 mV with four units, 4.64 mV with
-six, 4.03 mV with six and this amplifier. Four units (56 uA, the plan's
+six, 3.99 mV with six and this amplifier (4.03 with a 16/2 mirror). Four units (56 uA, the plan's
 60 uA budget) left drift_mc at -3.26 % against its +-3 % stretch row;
 full scale takes 82 uA (design notes, Mismatch).
 Loop: VR up -> AM up -> VBP up -> tails down -> VR down (negative).
@@ -82,8 +82,9 @@ C {lab_pin.sym} 570 50 0 1 {name=l148 lab=VSS}
 T {amplifier: pair W/L 32/2 (deep weak inversion at 2 uA, so gm and the loop
 are set by the current; four times the area of 8/2 for half its offset
 sigma, rep_mc); mirror W/L 8/4: the current density of the old 4/2, so AM
-sits near VBP (V_CTRL - VSEL +0.56/+0.21/-0.03 mV at -40/27/85 C, tt, DC;
-a 16/2 mirror gave -0.9/-1.6/-2.1 mV), twice its area; tail from IB 1:1} 800 -290 0 0 0.2 0.2 {}
+sits near VBP (V_CTRL - VSEL +0.90/+0.43/+0.11 mV at -40/27/85 C, block
+run rep_ofs, tt; 8/2 pair and 4/2 mirror +0.65/+0.22/-0.11, a 16/2 mirror
+-0.48/-1.28/-1.91), twice its area; tail from IB 1:1} 800 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 50 0 0 {name=MA1 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 20 0 1 {name=l149 lab=AM}
 C {lab_pin.sym} 780 50 0 0 {name=l150 lab=VR}

@@ -275,10 +275,12 @@ budget (signoff/pending), with idd at 0.8 mA's row and 0.5 mA's aim far
 off (see README).
 
 - **A 16/2 amplifier mirror put a systematic offset on V_CTRL** of
-  -0.9/-1.6/-2.1 mV at -40/27/85 C (tt, DC), against +0.3/0.0/-0.3 mV for
-  the old 4/2: at a quarter of the current density its Vsg no longer
+  -0.48/-1.28/-1.91 mV at -40/27/85 C (block run benches/blk/rep_ofs.sp,
+  tt, on an edited copy), against +0.65/+0.22/-0.11 mV for the old 8/2 pair
+  and 4/2 mirror: at a quarter of the current density its Vsg no longer
   matched the tails', so AM sat away from VBP. Fix: 8/4, the old density at
-  twice the area: +0.56/+0.21/-0.03 mV, same mismatch (3.99 mV).
+  twice the area: +0.90/+0.43/+0.11 mV (rep_ofs, tt), the mismatch as
+  with 16/2 (3.99 against 4.03 mV, rep_mc).
 
 The 2 % aim for sigma(f) is missed: with 9.2 mV of V_CTRL for a one-unit
 replica falling as 1/sqrt(units), it needs about fifty units a load
@@ -423,6 +425,19 @@ names it.
   0.01% after about 0.2 us at tt).
 - **Settling on the raw waveform** failed on V_CTRL's 1 mV ripple at the
   clock. Fix: settling is judged on each period's mean (meas::cycle_means).
+
+- **`signoff sim --corner ss_cold` ran the trim bench's 20 mismatch
+  samples at ss_cold too** (the option puts the corner in place of every
+  row's, drift_mc's included): 21 runs where one was meant. Fix: corner
+  runs of the trim bench take `--samples 0`; the samples run at tt.
+- **itail's ratio_rep kept the one-unit replica's factor 6** after the
+  replica went to the ring's scale, and printed 0.16 for a ratio near 1.
+  Fix: the ring tail's mean over the replica tail's, with no factor
+  (ratio_rep is printed for the record, not judged).
+- **The crossing stack figures in the dcell's header came from the first
+  replica;** re-run on the built one (core_cross_vsel at ss_cold 1.62 V,
+  tt 1.8 V, ff_hot 1.62 V): tail V_SD at the crossing 120/103 mV (ss/-40,
+  V_ref 1.30/1.27 V), 266/239 (tt), 407/376 (ff/85).
 
 ## CI (.ci/run)
 
