@@ -19,8 +19,10 @@ help:
 	@echo "make crossings each block's shortest bench at the crossing corners (outside CI)"
 	@echo "make conv      the frequency against reltol and time step (outside CI)"
 	@echo "make comp-sch  re-write the generated compensation cell schematic"
+	@echo "make layout    draw the core in Magic (build/layout/tupclk_core.gds)"
+	@echo "make layout-png  the layout's picture for the docs (docs/layout.png)"
 
-all: netlist loop cosim core-netlist
+all: netlist loop cosim core-netlist layout extract
 
 setup:
 	bash scripts/setup.sh
@@ -99,7 +101,7 @@ score: netlist
 repmc: netlist
 	tclsh benches/blk/rep_mc.tcl 40 tt
 comp-sch:
-	tclsh scripts/gen_comp.tcl
+	tclsh scripts/gen_comp.tcl -layout layout/r201_units.tcl
 crossings: netlist loop
 	tclsh benches/crossings/run.tcl
 conv: netlist
@@ -130,3 +132,32 @@ build/loop/tupclk_ldo_lg.spice: build/xschem/tupclk_ldo.spice
 	    /^\.ends/ {$$0=".ends tupclk_ldo_lg"} \
 	    $$1=="XM1" {if ($$3!="FB") {print "XM1 gate is not FB" > "/dev/stderr"; exit 1}; $$3="FBG"; m++} \
 	    {print} END{if (n!=1 || m!=1) exit 1}' $< >$@ || { rm -f $@; exit 1; }
+
+# The drawn core: layout/tupclk_core.tcl in Magic, batch, with the kit's own
+# device generators; GDS only (no .mag files), in build/layout/. The R201
+# unit table it reads is written by scripts/gen_comp.tcl (generated, committed).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SRC := $(wildcard layout/*.tcl)
+.PHONY: layout layout-png
+layout: build/layout/tupclk_core.gds
+build/layout/tupclk_core.gds: $(LAYOUT_SRC)
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tupclk_core.tcl \
+	    </dev/null >magic.log 2>&1 || { tail -n 30 build/layout/magic.log; exit 1; }
+	@grep -q '^tupclk_core: written' build/layout/magic.log || { tail -n 30 build/layout/magic.log; \
+	    echo "Magic wrote no build/layout/tupclk_core.gds"; exit 1; }
+	@test -s $@
+
+# The netlist that the benches simulate: Magic's extraction through signoff
+# (LVS match, capacitance only, the schematic's net names), reduced by
+# scripts/reduce_extracted.tcl (parallel fingers and units merged, shorted
+# dummies dropped; nets and capacitors unchanged).
+.PHONY: extract
+extract: build/layout/tupclk_core.sim.spice
+build/layout/tupclk_core.sim.spice: build/layout/tupclk_core.gds build/core/tupclk_core.spice scripts/reduce_extracted.tcl
+	signoff extract -D sim= signoff/tupclk_core.toml tupclk_core
+	tclsh scripts/reduce_extracted.tcl build/extracted/tupclk_core.spice $@
+
+# The layout's picture (committed): KLayout with the kit's layer colours.
+layout-png: build/layout/tupclk_core.gds
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $< docs/layout.png

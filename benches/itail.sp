@@ -16,6 +16,11 @@ tupclk itail: ring tail current against the replica's and against I_CO over temp
 * and at the crossings of OUTP and OUTN (stage 1's pair balanced) the tail's
 * current and V_SD, for the record. Figures judged: ratio_dev_pct, the
 * ratio_co at -40 and at 85 C against its 27 C value (row itail, +-0.3 %).
+* This is the deck of the command bench benches/itail.tcl, which gives it
+* the corner's header and netlist and fills in the three currents and the
+* tail node: the core is drawn and extracted flat, so its devices are found
+* by their nets (@IT@, @IR@, @ICO@ are sums of device currents, @CS@ stage
+* 1's tail node, @SAVE@ the vectors to keep).
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrs vrefs 0 pwl(0 0 1u 1.30)
 rref vrefs vref 10
@@ -28,7 +33,6 @@ rt2 0 t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
 xrsel vcomp vsel 0 sky130_fd_pr__res_high_po W=0.69 L=6
-.include ../spice/tupclk_core.spice
 xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp vdd tupclk_core
 * converter input stand-in: kit MOS gates, about 8 fF on each output
 xln1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,7 +40,7 @@ xlp1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 xln2 0 on 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2 vdd on vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .options klu
-.save v(op) v(on) v(vctrl) v(vref) v(xcore.xring.x1.cs) @m.xcore.xring.x1.xmt.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xrep.xmrt.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcomp.xm218.msky130_fd_pr__nfet_01v8[id]
+.save v(op) v(on) v(vctrl) v(vref) @SAVE@
 .control
 set temps = ( -40 27 85 )
 foreach k 1 2 3
@@ -52,10 +56,10 @@ foreach k 1 2 3
   meas tran t1 when v(op)=v(on) rise=1 from=2.4u
   meas tran t2 when v(op)=v(on) rise=21 from=2.4u
   if t1 > 0 & t2 > t1 & abs(vb - va) < 1e-4
-    let it = abs(@m.xcore.xring.x1.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
-    let ir = abs(@m.xcore.xrep.xmrt.msky130_fd_pr__pfet_01v8_lvt[id])
-    let ico = @m.xcore.xcomp.xm218.msky130_fd_pr__nfet_01v8[id]
-    let vsd = v(vref) - v(xcore.xring.x1.cs)
+    let it = @IT@
+    let ir = @IR@
+    let ico = @ICO@
+    let vsd = v(vref) - v(@CS@)
     meas tran itm avg it from=$&t1 to=$&t2
     meas tran irm avg ir from=$&t1 to=$&t2
     meas tran icm avg ico from=$&t1 to=$&t2

@@ -11,6 +11,9 @@ rep_ac: replica-bias loop gain and phase margin, ring connected
 * difference VSEL - VR, so a series source Vinj in the VSEL wire injects at
 * that break, and the loop gain is T = v(VR) / (v(VSEL) - v(VR)) (a gate
 * loads the break, so the current half of Middlebrook's method is nil).
+* The core is drawn: its extraction is flat and names VR xrep_vr (the
+* schematic's xrep/vr), the name probed here (with --schematic the net is
+* xcore.xrep.vr).
 * Figures: pm_deg = 180 + phase of T where |T| = 1, ugf_mhz there,
 * dc_gain_db at 10 Hz.
 Vdd vdd 0 {vdd}
@@ -20,7 +23,6 @@ Xldo vdd 0 vbg ibl vref tupclk_ldo
 .include trim_pins.spice
 Rsel vcomp vx 3k
 Vinj vx vsel dc 0 ac 1
-.include ../spice/tupclk_core.spice
 Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ibr op on vctrl vbp vdd tupclk_core
 XLN1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,7 +37,7 @@ echo vref_v = $&vr_op
 echo vctrl_v = $&vc_op
 echo vbp_v = $&vp_op
 ac dec 40 10 1g
-let tl = v(xcore.xrep.vr)/(v(vsel) - v(xcore.xrep.vr))
+let tl = v(xcore.xrep_vr)/(v(vsel) - v(xcore.xrep_vr))
 let mag = abs(tl)
 let ph = 180/pi*cph(tl)
 let ugf = -1

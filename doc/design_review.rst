@@ -4,8 +4,10 @@ tupclk design review
 Every finding of the plan's design reviews, each with its failing case,
 severity, the fix (or the reason there is none), the test or run that covers
 it, its result and its status. Every figure names its run: bench or block
-deck, corner, netlist. All netlists here are schematic (xschem leaves with
-estimated wire loads); nothing is drawn yet. "Block run" means ``make blk
+deck, corner, netlist. The netlists here are schematic (xschem leaves with
+estimated wire loads) unless a figure says extracted: the core was drawn
+after these rounds (layout/), and the section "After the drawing" gives
+the findings whose figures moved on its extraction. "Block run" means ``make blk
 DECK=...`` or a script under benches/blk, outside sign-off; "signoff sim"
 means ``signoff sim signoff/tupclk.toml BENCH --corner C``; "signoff run"
 the whole sign-off.
@@ -365,3 +367,34 @@ switches (R1 holds); an open string top draws nothing; path-to-path Ron
 mismatch is a few ohms against segments of 74 ohm or more (monotonic at
 27 C); ratios by count with one unit and the replica's quarter scale; a
 geometric span of 1.9 reaches F about 1.46 at n = 0.6.
+
+After the drawing
+-----------------
+
+No review round read the layout; these are the findings above whose
+figures moved when the core was drawn and its extraction replaced the
+estimated wire loads (docs/design-notes.md, "The drawn core"). Figures
+name their run; "extracted" is the reduced Magic extraction that the
+benches simulate.
+
+R13 (the node capacitor's temperature term), again
+  Failing case (bench score, extracted): each ring node carries 21-25 fF
+  of drawn wire with no temperature term, against the 5-7 fF estimated;
+  with the node capacitor re-sized to 33/1 to keep f (core, tt, code 32:
+  49.96 MHz against 49.93 on the schematic), the capacitor's share of the
+  ring's need falls, and the need moves about +0.02 mV/K (-40..27 C) and
+  +0.03 mV/K (27..85 C). Score -0.005/-0.039 mV/K (tt), +0.020/-0.026
+  (ss_cold), -0.010/-0.046 (ff_hot) against +-0.04. Severity: project
+  (score row at ff_hot). Fix: none taken yet (attempt 1, the width, keeps
+  f only); the drift rows hold inside the +-2 % aim (trim, extracted).
+  Test: project row score on the extraction. Status: open
+  (signoff/pending, tupclk:spec:score).
+
+R14/R27 (matching the loads to M218; the replica's loads)
+  As drawn: every load unit one nfet_01v8 1/1 in one orientation; each
+  stage's 24 units a 2-D common-centroid 4 x 6 array with dummy columns;
+  the replica's 24 units and M218's 4 one mirror-symmetric array beside
+  the ring's, so M218 sits with, and is oriented as, the loads it mirrors.
+  The mismatch runs (drift_mc) use the kit's per-device draws on the
+  extracted netlist, whose merged units keep their spread (mult scales
+  the kit's 1/sqrt(w l mult)). Status: as R27.

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # setup.sh: installs what the project uses on a fresh machine of its kind.
 # Debian packages by name (as root); the machine's EDA tools (ngspice 45 with
-# vlnggen, xschem, Icarus, Verilator, signoff, the sky130A kit) come with
+# vlnggen, xschem, Magic and netgen for the drawn core, Icarus, Verilator,
+# signoff, the sky130A kit with its Magic set-up) come with
 # the image and are checked, not fetched: a missing one stops here.
 set -euo pipefail
 need_apt=()
@@ -16,11 +17,12 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
-for tool in ngspice xschem iverilog vvp verilator signoff tclsh; do
+for tool in ngspice xschem magic netgen iverilog vvp verilator signoff tclsh; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 : "${PDK_ROOT:=/opt/pdk}"
 [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] || { echo "setup: no sky130A kit under $PDK_ROOT" >&2; exit 1; }
+[ -f "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ] || { echo "setup: the kit has no Magic set-up" >&2; exit 1; }
 [ -f /usr/local/share/ngspice/scripts/vlnggen ] || { echo "setup: ngspice has no vlnggen script" >&2; exit 1; }
 echo 'package require tcltest; package require struct::list' | tclsh >/dev/null \
     || { echo "setup: tcltest or tcllib missing" >&2; exit 1; }

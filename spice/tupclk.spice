@@ -4,7 +4,9 @@
 *
 * VDD -> bmref -> VBG -> ldo -> VREF (1.30 V) -> comp -> VCOMP -> tmux -> VSEL
 *   -> replica -> VCTRL, VBP -> ring -> OP/ON -> d2s (on VDD) -> CLK_OUT
-.include tupclk_core.spice
+* tupclk_core (compensation cell, replica bias, ring) is a drawn leaf: the
+* sign-off supplies its extracted netlist (or, with --schematic,
+* build/core/tupclk_core.spice, made by `make core-netlist`).
 .subckt tupclk VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSEL1 TSEL0 ATEST CLK_OUT
 xbm   VDD VSS VBG IBL IBR tupclk_bmref
 xldo  VDD VSS VBG IBL VREF tupclk_ldo

@@ -9,16 +9,12 @@
 * trimmed code) agree within 0.026 mV/K over -40..27 and 27..85 C (bench
 * score, project row +-0.04). VDD feeds only the trim decoders' gates (an
 * off selector switch's gate at VDD, design review R23); no VDD path into
-* R201. Hand-written.
+* R201. The core is drawn (layout/tupclk_core.tcl): its wire loads come
+* from the extraction, so this level carries no estimated ones; it is the
+* schematic that LVS compares the layout with. Hand-written.
 .include tupclk_ring.spice
 .subckt tupclk_core VREF VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOMP VSEL IB OUTP OUTN VCTRL VBP VDD
 XCOMP VREF VSS VCOMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD tupclk_comp
 XREP VREF VSS VSEL VCTRL VBP IB tupclk_replica
 XRING VREF VSS OUTP OUTN VCTRL VBP tupclk_ring
-* estimated wire load: V_COMP route to the test mux, about 60 um
-C1 VCOMP VSS 6f
-* estimated wire load: V_CTRL and VBP along the ring, about 150 um each
-C2 VCTRL VSS 15f
-* estimated wire load
-C3 VBP VSS 15f
 .ends

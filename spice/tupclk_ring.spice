@@ -10,23 +10,12 @@
 * the ring starts from a 1 us VREF ramp with no kick or .ic (every point of
 * core_score, itail and core_cross_vsel at tt, ss_cold and ff_hot).
 * The designed asymmetry that gives the ramp a differential component is
-* the longer route on the last stage's OUTP (C13 = 2 fF more than C14).
+* the longer route on the last stage's OUTP: drawn in layout/tupclk_core.tcl
+* (about 2 fF more on OUTP than on OUTN, extracted). The core is drawn, so
+* this level carries no estimated wire loads: the extraction gives them.
 * Hand-written.
 .subckt tupclk_ring VREF VSS OUTP OUTN VCTRL VBP
 X1 VREF VSS OUTN OUTP A1P A1N VCTRL VBP tupclk_dcell
 X2 VREF VSS A1P A1N A2P A2N VCTRL VBP tupclk_dcell
 X3 VREF VSS A2P A2N OUTP OUTN VCTRL VBP tupclk_dcell
-* estimated wire load: about 25 um of metal 1/2 per stage output
-C11 A1P VSS 5f
-* estimated wire load
-C12 A1N VSS 5f
-* estimated wire load
-C21 A2P VSS 5f
-* estimated wire load
-C22 A2N VSS 5f
-* estimated wire load: the ring's outputs run further, to the converter;
-* OUTP's longer route is the designed start-up asymmetry
-C13 OUTP VSS 7f
-* estimated wire load
-C14 OUTN VSS 5f
 .ends

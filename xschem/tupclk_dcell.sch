@@ -86,18 +86,22 @@ C {lab_pin.sym} 20 580 0 1 {name=l85 lab=OUTP}
 C {lab_pin.sym} -20 610 0 0 {name=l86 lab=OUTP}
 C {lab_pin.sym} 20 640 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 20 610 0 1 {name=l88 lab=VSS}
-T {node cap: nfet_01v8 W/L 35/1 gate to VSS on each output (thin oxide, no
-MIM). Used for its temperature term: over the 27 C swing it holds
+T {node cap: nfet_01v8 W/L 33/1 gate to VSS on each output (thin oxide, no
+MIM). Used for its temperature term: at W 35 over the 27 C swing it held
 141.5/154.8/165.5 fF (tt, -40/27/85 C) and the same within 1% at ss and ff,
 +0.13/+0.16 mV/K of the need alike at every corner (charge run in
 core_score). A pfet_01v8_lvt cap to VREF rose +27% at ss and +7% at ff and
-put ss 0.1 mV/K off the cell (sweep rounds 1-2, design notes)} 1000 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MCP1 L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+put ss 0.1 mV/K off the cell (sweep rounds 1-2, design notes). W 33, not 35,
+since the core is drawn: each ring node carries about 21-25 fF of extracted
+wire against the 5-7 fF first estimated; W 33 puts the extracted core at
+49.96 MHz against the schematic's 49.93 with W 35 and the estimates (core,
+tt, code 32)} 1000 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MCP1 L=1 W=33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 980 250 0 0 {name=l110 lab=OUTP}
 C {lab_pin.sym} 1020 280 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1020 250 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 370 0 0 {name=MCN1 L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 370 0 0 {name=MCN1 L=1 W=33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 340 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 980 370 0 0 {name=l114 lab=OUTN}
 C {lab_pin.sym} 1020 400 0 1 {name=l115 lab=VSS}

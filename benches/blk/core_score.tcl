@@ -14,7 +14,8 @@
 # VSEL forced through 1 kOhm, V_ref 1.30 V through 10 Ohm, both ramped in
 # 1 us with VDD (the ring starts from the ramp, no kick or .ic), IB from VDD
 # through 260 kOhm, ring outputs loaded by kit MOS gates as the converter.
-# Each point is a 3 us transient (0.1 ns step); V_CTRL's means over 2.6-2.8
+# Each point is a 3 us transient (0.1 ns step; in bench mode 1.6 us from the
+# operating point, see ring_deck); V_CTRL's means over 2.6-2.8
 # and 2.8-3.0 us agree within 0.1 mV or the point fails; f from 30 periods
 # of OUTP-OUTN from 1.6 us. At 27 C a secant search finds VSEL0, the value
 # that gives 50 MHz (the die after trim), and two points 30 mV either side;
@@ -84,7 +85,32 @@ proc ::score::ring_deck {file corner incl} {
     foreach f $incl {puts $fh ".include $f"}
     global env
     if {[info exists env(SCORE_RELTOL)]} {puts $fh ".options reltol=$env(SCORE_RELTOL)"}
-    puts $fh {.param vs=0.88
+    if {[info exists ::score::bench]} {
+        # the drawn core as one block (its extraction): VSEL forced, V_COMP
+        # left to the cell at code 32, which only shares V_ref; KLU for the
+        # ladder's many nodes (as the whole-IP decks). Each point starts
+        # from the operating point with a small offset on OUTP (as the clk
+        # bench): a point then costs 1.6 us, not 3 us from a ramp, since the
+        # whole core is simulated (start-up from the ramp is the startup
+        # bench's).
+        puts $fh {.param vs=0.88
+Vdd vdd 0 {vdd}
+Vrs vrefs 0 1.30
+Rref vrefs vref 10
+Rib vdd ib 260k
+Vsel vsels 0 {vs}
+Rsel vsels vsel 1k
+.ic v(op)=0.2
+.options klu
+Vt5 t5 0 {vdd}
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp vdd tupclk_core}
+    } else {
+        puts $fh {.param vs=0.88
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vrs vrefs 0 pwl(0 0 1u 1.30)
 Rref vrefs vref 10
@@ -95,8 +121,9 @@ Xrep vref 0 vsel vctrl vbp ib tupclk_replica
 Xring vref 0 op on vctrl vbp tupclk_ring
 * the core's estimated wire loads on V_CTRL and VBP
 C2 vctrl 0 15f
-C3 vbp 0 15f
-* converter input stand-in: kit MOS gates, about 8 fF on each output
+C3 vbp 0 15f}
+    }
+    puts $fh {* converter input stand-in: kit MOS gates, about 8 fF on each output
 XLN1 0 op 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN2 0 on 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,18 +146,25 @@ proc ::score::point {temp vsel} {
     cmd "option temp=$temp"
     global env
     set st [expr {[info exists env(SCORE_STEP)] ? $env(SCORE_STEP) : "0.1n"}]
-    cmd "tran $st 3u 0 $st"
+    # windows (us): end of run, start of the 30-period count, the two
+    # V_CTRL halves, the swing window; from the operating point in bench mode
+    if {[info exists ::score::bench]} {
+        lassign {1.6 0.6 1.0 1.3 1.0} te tc t1 t2 tw
+    } else {
+        lassign {3 1.6 2.6 2.8 2.4} te tc t1 t2 tw
+    }
+    cmd "tran $st ${te}u 0 $st"
     set m {ta tb tf va vb lo hi vsm iv}
     foreach n $m {cmd "let $n = -1"}
-    cmd "meas tran ta when v(op)=v(on) rise=1 from=1.6u"
-    cmd "meas tran tb when v(op)=v(on) rise=31 from=1.6u"
-    cmd "meas tran tf when v(op)=v(on) fall=1 from=1.6u"
-    cmd "meas tran va avg v(vctrl) from=2.6u to=2.8u"
-    cmd "meas tran vb avg v(vctrl) from=2.8u to=3.0u"
-    cmd "meas tran lo min v(op) from=2.4u to=3u"
-    cmd "meas tran hi max v(op) from=2.4u to=3u"
-    cmd "meas tran vsm avg v(vsel) from=2.4u to=3u"
-    cmd "meas tran iv avg i(Vrs) from=2.4u to=3u"
+    cmd "meas tran ta when v(op)=v(on) rise=1 from=${tc}u"
+    cmd "meas tran tb when v(op)=v(on) rise=31 from=${tc}u"
+    cmd "meas tran tf when v(op)=v(on) fall=1 from=${tc}u"
+    cmd "meas tran va avg v(vctrl) from=${t1}u to=${t2}u"
+    cmd "meas tran vb avg v(vctrl) from=${t2}u to=${te}u"
+    cmd "meas tran lo min v(op) from=${tw}u to=${te}u"
+    cmd "meas tran hi max v(op) from=${tw}u to=${te}u"
+    cmd "meas tran vsm avg v(vsel) from=${tw}u to=${te}u"
+    cmd "meas tran iv avg i(Vrs) from=${tw}u to=${te}u"
     set v [values [cmd "print [join $m { }]"] $m]
     cmd "destroy all"
     dict with v {}
@@ -211,14 +245,20 @@ proc ::score::ring_corner {corner incl dir} {
     set p0 [lindex $pts27 end]
     set v0 [dict get $p0 vs]
     set f27 [dict get $p0 f]
-    # two points 30 mV either side (the f(VSEL) law at 27 C for the spread)
-    foreach dv {-0.03 0.03} {
-        set vv [format %.5f [expr {$v0 + $dv}]]
-        set p [point 27 $vv]
-        dict set p vs $vv
-        lappend pts27 $p
+    # two points 30 mV either side (the f(VSEL) law at 27 C for the spread;
+    # not in bench mode, whose figures do not use it: there the search's
+    # own last two points give the slope)
+    if {[info exists ::score::bench]} {
+        set g27 [lindex [vneed $pts27 $f27] 2]
+    } else {
+        foreach dv {-0.03 0.03} {
+            set vv [format %.5f [expr {$v0 + $dv}]]
+            set p [point 27 $vv]
+            dict set p vs $vv
+            lappend pts27 $p
+        }
+        set g27 [lindex [vneed [lrange $pts27 end-1 end] $f27] 2]
     }
-    set g27 [lindex [vneed [lrange $pts27 end-1 end] $f27] 2]
     set res [dict create corner $corner vsel0 $v0 f27 $f27 vc27 [dict get $p0 vctrl] \
         g27 $g27 p27 $p0 law27 [lmap p $pts27 {list [dict get $p vs] [dict get $p f] [dict get $p vctrl]}]]
     foreach temp {-40 85} {
@@ -407,9 +447,11 @@ proc ::score::fmt {x {p 3}} {format %.${p}f $x}
 # tclsh benches/blk/core_score.tcl -bench: the project row `score` through
 # signoff (a command bench: $SIGNOFF_HEADER holds the corner's process,
 # resistor and capacitor corner and supply, $SIGNOFF_NETLIST the leaf
-# netlists). The ring's need as above, from the product dcell and replica;
-# the cell's slope on the real compensation cell (tupclk_comp: M218 and the
-# trim ladder, selector and decoders, design review R24): V_COMP at -40, 27
+# netlists: the drawn core, tupclk_core, as one block). The ring's need as
+# above, on the core with VSEL forced (the cell runs beside it at code 32);
+# the cell's slope on the real compensation cell (M218 and the trim
+# ladder, selector and decoders, design review R24), read at the core's
+# VCOMP port with VSEL held at 0.76 V: V_COMP at -40, 27
 # and 85 C at the two codes whose 27 C V_COMP brackets VSEL0, interpolated
 # to VSEL0. Prints need_*, cell_*, the trimmed code and diff_mv_per_k for
 # each span; exits non-zero when a point fails or no code reaches VSEL0.
@@ -423,7 +465,11 @@ proc ::score::comp_deck {file} {
     puts $fh "Vr vref 0 1.30"
     puts $fh "Vd vdd 0 {vdd}"
     foreach b {5 4 3 2 1 0} {puts $fh "Vt$b t$b 0 {vdd*b$b}"}
-    puts $fh "XCOMP vref 0 vcomp t5 t4 t3 t2 t1 t0 vdd tupclk_comp"
+    # the drawn core as one block: V_COMP at the cell's port, VSEL held at
+    # a mid value so that the replica and ring have an operating point
+    puts $fh "Vsel vsel 0 0.76"
+    puts $fh "Rib vdd ib 260k"
+    puts $fh "XCORE vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp vdd tupclk_core"
     puts $fh ".save v(vcomp)"
     puts $fh ".end"
     close $fh
@@ -454,10 +500,8 @@ if {[lindex $argv 0] eq "-bench"} {
     }
     set corner $env(SIGNOFF_CORNER)
     set dir $env(SIGNOFF_DIR)
-    set ring [file join $dir ring.spice]
-    file copy -force [file join $root spice tupclk_ring.spice] $ring
     if {[catch {
-        set r [::score::ring_corner $corner [list $env(SIGNOFF_NETLIST) $ring] $dir]
+        set r [::score::ring_corner $corner [list $env(SIGNOFF_NETLIST)] $dir]
         set v0 [dict get $r vsel0]
         ::score::comp_deck [file join $dir comp.sp]
         ::score::open_session [file join $dir comp.sp] [file join $dir comp.log]

@@ -20,14 +20,25 @@ VDD ─► bmref ─VBG─► ldo ─V_ref 1.30 V─┬────────�
 VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DONE
 ```
 
-Status: the whole circuit works at transistor level at every locked corner
-(schematic netlists, estimated wire loads): frequency, trim, trim steps and
-drift after trim are met at tt, ss_cold and ff_hot, with the ring and the
-compensation cell designed together (docs/design-notes.md, "The
-co-designed core"). Open: the project's tail-ratio row (itail), sigma(f)
-before trim against its 2 % aim, the real-number model, logic bench and
-flow, and the drawn core (signoff/pending). Nothing is drawn yet. This is
-not a signed-off release.
+Status: the whole circuit works at transistor level at every locked corner,
+with the oscillator core (compensation cell, replica bias, ring) drawn in
+Magic from the kit's own generators (layout/; DRC zero in KLayout's deck and
+Magic's full rules, LVS match) and simulated as its extraction; the
+reference, LDO, converter and test mux are schematic with estimated wire
+loads. Frequency, trim, trim steps and drift after trim are met at tt,
+ss_cold and ff_hot. Open (signoff/pending): the project's score row at
+ff_hot on the extraction and its tail-ratio row (itail), sigma(f) before
+trim against its 2 % aim, the real-number model, logic bench, flow and
+datasheet. This is not a signed-off release.
+
+![The drawn core](docs/layout.png)
+
+The drawn core, 374 x 244 um (`make layout-png`): the trim ladder R201 (one
+array of 720 unit res_high_po, dummies at every row's ends and a dummy row
+above and below) with its selector rows, left; the decoders below it; the
+replica and the ring (tails in one VREF well, common-centroid; each stage's
+24 load units a common-centroid array, M218 among the replica's loads),
+right.
 
 ## Results
 
@@ -92,14 +103,20 @@ whole sign-off, which prints signoff/pending):
 
 Both install what is missing (Debian packages tcl, tcllib, g++, make,
 patch, rsync) and check the machine's EDA tools: ngspice 45 (with its vlnggen
-script), xschem, Icarus Verilog, Verilator, the sky130A kit under PDK_ROOT,
+script), xschem, Magic, netgen, Icarus Verilog, Verilator, the sky130A kit
+under PDK_ROOT,
 and **signoff**, the project's sign-off command, which the project needs and
 does not contain. signoff's last line is its verdict: only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the
 pending list (signoff/pending), which CI prints.
 
 Other targets: `make netlist` (xschem leaves to build/xschem),
-`make core-netlist` (the core as one file, for signoff/tupclk_core.toml),
+`make core-netlist` (the core's schematic as one file, which LVS compares
+the layout with), `make layout` (the core drawn by layout/tupclk_core.tcl in
+Magic, build/layout/tupclk_core.gds), `make extract` (LVS and Magic's
+extraction through `signoff extract`, reduced by
+scripts/reduce_extracted.tcl into the netlist that the benches simulate),
+`make layout-png` (docs/layout.png, KLayout),
 `make cosim` (the counter for ngspice's d_cosim), `make test` (tcltest
 only), `make blk DECK=benches/blk/NAME.sp CORNER=tt|ss_cold|ff_hot` (block
 runs of the design-review records), `signoff sim signoff/tupclk.toml BENCH
@@ -116,6 +133,7 @@ compensation cell from scripts/gen_comp.tcl.
 |---|---|
 | xschem/ | leaf cells, hand-written xschem schematics: tupclk_bmref, tupclk_ldo, tupclk_comp, tupclk_dcell, tupclk_replica, tupclk_d2s, tupclk_tmux |
 | spice/ | hand-written levels above: tupclk_ring, tupclk_core, tupclk (the IP) |
+| layout/ | the drawn core in Magic Tcl: tupclk_core.tcl (places and joins the blocks), one block a file: ladder.tcl (R201 and its selector), dec.tcl (trim decoders), rr.tcl (replica, ring, M218); r201_units.tcl, R201's unit table written by scripts/gen_comp.tcl |
 | benches/ | ngspice decks and Tcl command benches of the sign-off; benches/blk/ block runs |
 | meas/ | measurements in Tcl (crossings, frequency, duty, settling, averages) |
 | rtl/ | the counter (SystemVerilog) and its d_cosim wrapper |
@@ -124,7 +142,7 @@ compensation cell from scripts/gen_comp.tcl.
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | docs/ | design notes: each failure (cause, fix), the sweep rounds, the attempts at missed rows |
 | doc/ | the design review (design_review.rst: every finding with its case, severity, fix and test) and the corner plan it read |
-| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch) |
+| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch, and R201's unit table for the layout), reduce_extracted.tcl (the simulated netlist from the extraction), layout_png.py (the layout's picture) |
 
 ## Cost of a frequency point
 

@@ -347,6 +347,138 @@ rows hold there. The crossings' kit header lacked ss_cold_lv for the block
 decks (three FAILED lines on the first run); scripts/kit_header.tcl now
 names it.
 
+## The drawn core (layout/)
+
+The core (compensation cell, replica bias and ring) is drawn in Magic Tcl
+from the kit's own device generators: layout/tupclk_core.tcl places and
+joins three blocks, one a file, each placed and wired by hand in rows:
+layout/ladder.tcl (R201 and its 8 x 8 selector, 134 x 220 um),
+layout/dec.tcl (the trim decoders, 73 x 7.8 um) and layout/rr.tcl (the
+replica, the three delay cells and M218, 226 x 85 um); the core is 374 x 244
+um (docs/layout.png). `make layout` writes build/layout/tupclk_core.gds;
+`make extract` runs the LVS match and Magic's extraction through
+`signoff extract` and reduces it for simulation (below). Every device keeps
+the schematic's W, L and finger width; a mult=k device is k drawn devices.
+
+Matching, as drawn:
+- R201 is one array of 720 unit res_high_po 0.69/3 (443 in the ladder, the
+  rest dummies on VSS): 72 columns at the generator's 1.41 um pitch, a dummy
+  at both ends of every row and a dummy row above and below, one p-tap ring.
+  Units sit in ladder order from a generated table (layout/r201_units.tcl,
+  written by `scripts/gen_comp.tcl -layout`, `make comp-sch`): row j holds
+  group j's segments, its eight tap switches in a selector row below it,
+  FG0..7 as met3 columns across all rows, the coarse switches in a column of
+  their own at the VREF end. R201 at codes 0/32/63 (DC, tt, 27 C): 59088/
+  42675/31118 ohm on the schematic, 59060/42647/31090 extracted (block run
+  of the ladder alone).
+- The loads: every unit nfet_01v8 1/1 in one orientation. Each stage's 24
+  units are a 4 x 6 array with dummy columns, 2-D common-centroid (each
+  device's six units centred on the array); the replica's 24 and M218's 4
+  units one array beside them, mirror-symmetric, so M218 sits with, and is
+  oriented as, the loads it mirrors.
+- The pairs side by side with a dummy on each outer side, each half in its
+  own well at its tail node; the replica amplifier's pair and mirror alike.
+- The five tails (96/2 nf 24, each as two nf 12 halves of the same 4 um
+  finger) in two rows of one VREF well, common-centroid: T1 RT T2 BT T3 over
+  T3 BT T2 RT T1, nf 2 dummies at the ends.
+- The ring's start-up asymmetry is drawn: stage 3's OUTP carries 1.9 fF more
+  than OUTN (a dead-end stub), every other P/N pair within 0.1 fF.
+
+Checks (signoff run signoff/tupclk_core.toml): DRC zero in KLayout's deck
+and Magic's full rules, LVS match (Magic and netgen), capacitance-only
+extraction. The planted layout fault (tests/faults/load_gate_open.patch: one
+VCTRL-gated load unit of stage 2 drawn without its gate stub) fails LVS.
+
+### The simulated netlist (scripts/reduce_extracted.tcl)
+
+Magic extracts one device per finger and per unit: 1405 devices, against
+the schematic's 222 transistors and 215 resistor elements, and every time
+step evaluates each. The benches simulate the project's own netlist (the
+`extracted` key of both configurations): signoff's extraction with the
+transistors in parallel (same model, gate, body, channel nets in either
+order, w, l) merged into one device with mult = m = their count and the
+group's mean junction areas and perimeters, and the shorted dummies dropped
+(325); resistors stay one by one, every net and capacitor as extracted. 665
+devices remain. Check: the core bench's deck run 4 us on both netlists
+(tt, reltol 1e-4, 0.1 ns step) gives the same frequency to seven digits in
+each 20-period window (49.9168/49.9800/49.9815/49.9816 MHz), and the DC
+operating point with VSEL at 0.78 V (V_COMP, V_CTRL, VBP, I(VREF)) agrees
+to six digits. On the first ring layout the two had differed by 0.47 %
+(43.15 against 42.95 MHz, each the same at reltol 1e-5 and a 0.05 ns
+step); removing only the 277 shorted dummy resistors gave the reduced
+figure, and so did appending the same 277 dummies at the netlist's end, so
+that difference followed the devices' order in the netlist, not the
+circuit; it is not explained, and it is gone on the final layout.
+
+### Failures on the way
+
+- **The kit's res_high_po_0p69 ignores an instance's m:** its two
+  resistors are voltage-dependent (behavioural), which ngspice's subcircuit
+  multiplier does not scale, so the first reduction, which merged parallel
+  units into m=k, read R201 high and the core at 28.4 MHz (core, tt). Fix:
+  resistors stay one by one; the DC point then matched the full extraction.
+- **The first ring layout carried 34-47 fF of wire on each ring node**
+  against the 5-7 fF that the schematic estimated (the nets ran along
+  channels across the whole 226 um block, tracks spaced 2.5 um): the
+  extracted core ran at 42.9-43.2 MHz against the schematic's 49.9 (core, tt,
+  code 32; -14 %, against the architecture's -2/+2 % for extraction).
+  Fix: each delay cell compact (pair over its own 4 x 6 load array, node
+  capacitors standing beside it, stages side by side at 24 um so that each
+  stage reaches the next over a short link): 19-24 fF a node, of which about
+  8 fF belong to the devices themselves (diode gate heads, drain contacts,
+  the capacitor's gate, the pair's drain and the next gate).
+- **The node capacitors' source and drain were contacted over a fifth of
+  the finger only** (it saved 2.9 fF of gate fringe a node) and left up to
+  14 um of bare diffusion in series with the channel's charge, an RC that
+  a capacitance-only extraction does not show and that moves with
+  temperature. Fix: contacted over the whole finger.
+- **W 35 left the extracted ring 3.7 % slow** (48.1 MHz, core, tt, with
+  the part-contacted capacitors of the second layout): the
+  node capacitor went to 33/1 (schematic and layout, `variable wcap`); the
+  extracted core runs at 49.96 MHz against 49.93 on the schematic with W 35
+  and the estimated loads (core, tt, code 32; W 32 gave 51.17, W 31 52.43).
+- **The ring's guard ring reached VSS only through the substrate** in the
+  second ring layout, and LVS failed. Fix: the two guard rings joined in
+  met1.
+- **The first planted layout fault left LVS matching:** it dropped the gate
+  stub of a unit that the array's pattern makes a diode (its gate is tied
+  to its drain in met1 and has no stub). Fix: the patch drops a gated
+  unit's stub; LVS fails (79 nfet_01v8 groups in the layout against 78).
+- **In Magic's batch mode `magic::gencell` names no instance** and leaves
+  the box inside the generated cell, so a second device lands nowhere. Fix:
+  the blocks make each device's cell once (`magic::gencell_makecell` or
+  gencell_create) and place it with `getcell`.
+- **The score bench's ring points cost 54 s each** on the whole extracted
+  core (3 us from a ramp; the core is one flat block, so the ladder and
+  decoders are simulated with the ring): about 13 min a corner. Fix: in
+  bench mode each point starts from the operating point with a small
+  offset on OUTP and runs 1.6 us (settling judged on V_CTRL's means over
+  1.0-1.3 and 1.3-1.6 us, f over 30 periods from 0.6 us), and the two
+  points 30 mV either side of VSEL0, which the bench's figures do not use,
+  are left to `make score`: about 35 s a point, 6-7 min a corner.
+
+### The score row on the extraction (missed at ff_hot)
+
+The drawn ring's wire (20-25 fF a node, no temperature term) takes the
+place of part of the node capacitor, whose temperature term the co-design
+uses (R13): the ring's need over 27..85 C moves about +0.03 mV/K and over
+-40..27 C about +0.02 (tt: need -0.444/-0.376 against -0.464/-0.409 on the
+schematic's table above), and the cell's slope does not follow. Bench score
+on the extraction: -0.005/-0.039 mV/K (tt), +0.020/-0.026 (ss_cold),
+-0.010/-0.046 (ff_hot, missed against +-0.04). The drift rows hold (trim,
+extracted): -1.48/+0.20 % (tt, with W 32), -1.26/+0.06 % (ss_cold),
+-1.62/+0.30 % (ff_hot), inside the +-2 % aim.
+
+Attempt 1 (made): re-centre f with the node capacitor's width (W 33),
+which keeps the frequency but not the capacitor's share; the score above is
+its result. Levers weighed and not taken: M218 at three units moves the
+cell's slope by about +0.03 mV/K (n kT/q ln 4/3), twice the uniform shift
+needed, and would put ss_cold's cold span past +0.04; a shorter R201 unit
+lowers R201's temperature coefficient, but the step from 0.69/3 to 0.69/1
+moved the cell only +0.005/+0.009 mV/K. Still to try: less wire on the ring
+nodes (the remaining 11-16 fF of route), or a larger capacitor with a
+faster stage. The row stays in signoff/pending with these figures.
+
 ## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
 
 - **d2s duty 47.0% at ff/85/1.98:** a plain five-transistor load left the
