@@ -41,12 +41,11 @@ namespace eval top {
     variable gap 14.0   ;# ladder to rr: the three met4 columns
 }
 
-proc top::g {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
-proc top::rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# via2 (met2-met3) and via3 (met3-met4) pads centred at x y
+# the ladder block's drawing helpers serve the top cell too: g (the 5 nm
+# grid) and rect (paint a box in um)
+foreach p {g rect} {interp alias {} top::$p {} ladder::$p}
+# via2 (met2-met3) and via3 (met3-met4) pads centred at x y; the via2 pads
+# are the channel tracks' width (0.4), closer than the ladder's own
 proc top::v2 {x y} {
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

@@ -102,13 +102,9 @@ Vsel vsels 0 {vs}
 Rsel vsels vsel 1k
 .ic v(op)=0.2
 .options klu
-Vt5 t5 0 {vdd}
-Vt4 t4 0 0
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
+.param code=32
 Xcore vref 0 t5 t4 t3 t2 t1 t0 vcomp vsel ib op on vctrl vbp vdd tupclk_core}
+        puts $fh ".include [file join $::score::root benches trim_pins.spice]"
     } else {
         puts $fh {.param vs=0.88
 Vdd vdd 0 pwl(0 0 1u {vdd})
