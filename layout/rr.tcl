@@ -4,14 +4,16 @@
 # (tupclk_comp's diode, nfet_01v8 1/1, 4 units).  Magic Tcl; devices from
 # the kit's generators only; defines procs and writes nothing.
 #
-# Second pass: the ring is redrawn compact, because its wire took about
-# 16 % of f (34-47 fF a node against 5-7 fF estimated).  Each ring node now
-# extracts at 19.2-19.6 fF (OUTP 23.5, OUTN 21.6), of which some 8 fF are
-# tied to the devices themselves (six diode gates' poly heads 2.3 fF, the
-# node capacitor's gate fringe 0.9 and gate head 0.4, twelve drain
-# contacts 2, the pair's drain 0.9 and the next pair's gate 0.4), the rest
-# wire (about 90 um) and its coupling (VCTRL 2.4, CS 2.5, the stage's
-# other net 1.3-1.8).
+# The ring is drawn compact: a first layout, with the nets along channels
+# across the block, put 34-47 fF of wire on each ring node against the
+# 5-7 fF estimated and took about 14 % of f.  Each inner ring node now
+# extracts at 20.6-21.0 fF (OUTP 24.9, OUTN 23.0; node capacitors 33/1
+# contacted along the whole finger), of which some 9 fF are tied to the
+# devices themselves (six diode gates' poly heads 2.3 fF, the node
+# capacitor's gate fringe about 2 and gate head 0.4, twelve drain contacts
+# 2, the pair's drain 0.9 and the next pair's gate 0.4), the rest wire
+# (about 90 um) and its coupling (VCTRL 2.4, CS 2.5, the stage's other net
+# 1.3-1.8).
 #
 # Matching that the ring law needs (shared/architecture.md, R14; each group
 # is commented where it is drawn):

@@ -43,52 +43,66 @@ right.
 ## Results
 
 Figures of the whole sign-off run in CI's `.ci/run` on a clean clone of
-this commit's design (`signoff run signoff/tupclk.toml`, schematic netlists
-with estimated wire loads, nothing extracted yet), worst over the corners
-tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and caps high) and
-ff_hot (ff, 85 C, 1.98 V, resistors and caps low) unless a corner is named.
-The locked limit is the specification's; rows not met stand in
-signoff/pending.
+this design (`signoff run signoff/tupclk_core.toml` and `signoff run
+signoff/tupclk.toml`), worst over the corners tt (27 C, 1.8 V), ss_cold
+(ss, -40 C, 1.62 V, resistors and caps high) and ff_hot (ff, 85 C, 1.98 V,
+resistors and caps low) unless a corner is named. The netlist column says
+what was simulated: *extracted* is the drawn core's extraction (Magic,
+capacitance only, reduced by scripts/reduce_extracted.tcl) with the
+reference, LDO, converter and test mux as schematics with estimated wire
+loads (signoff's own table calls these rows "on the schematic", since some
+of their cells are); *schematic* has no drawn block in it. The column
+"schematic before" is the last run before the core was drawn (W 35 node
+capacitors, estimated wire loads in the core). The locked limit is the
+specification's; rows not met stand in signoff/pending.
 
-| row | limit | figure (bench, corner) | status |
-|---|---|---|---|
-| f_typ | 47.5-52.5 MHz at tt | 49.45 MHz (clk, tt) | met |
-| f_run | 35-65 MHz | 43.48 (ss_cold) to 55.14 MHz (ff_hot) (clk, code 32) | met |
-| duty | 45-55% | 50.16-50.41% (clk, ff_hot worst) | met |
-| idd | <= 0.8 mA at tt | 0.301 mA (clk, tt) | met |
-| trim | +-1% | +0.18% (tt, code 34), +0.17% (ss_cold, code 50), +0.09% (ff_hot, code 15) (trim) | met |
-| trim_step | 0.5-0.8% | 0.608-0.700%, every step positive (tstep, all 63 steps at each corner) | met |
-| trim_up | >= 3% | 8.98% (ss_cold) to 35.4% (ff_hot) (tstep) | met |
-| trim_down | >= 3% | 9.24% (ff_hot) to 28.4% (ss_cold) (tstep) | met |
-| drift | +-5% | -1.36/+0.05% (tt), -1.74/+0.06% (ss_cold), -1.73/+0.05% (ff_hot), worst at -40 C (trim) | met (aim +-2% met) |
-| drift_mc (stretch) | +-3%, 20 samples at tt | -2.64/+0.34% (trim, tt samples; codes 25-44) | met |
-| pm_ldo | >= 45 deg | 85.7 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | met |
-| pm_rep | >= 45 deg | 84.7 deg worst (rep_ac, tt) | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.6 dB (ff_hot) (ldo_psrr, the IP's own load) | missed, stretch |
-| startup | +-2% from 5 us | 0.019% worst (startup, ss_cold) | met |
-| ref_start | 0.98-1.02 | 0.9999-1.0000 (refstart) | met |
-| observe | +-2 mV | -0.045 mV worst (tmode, tt) | met |
-| force | +-1% | -0.056% worst (tmode, tt) | met |
-| count16 | +-1 count | -0.11 (tt), +0.43 (ss_cold), -0.23 (ff_hot) (cnt, Verilator in d_cosim) | met |
-| model, long_gate | +-1%, +-1 count | model not built | pending |
-| logic_bench, flow_* | 0 failures, slack >= 0, 0 violations | logic bench and flow not built | pending |
-| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.88-50.38% (trim) | met |
-| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 82.7 deg worst (ldo_ac, ff_hot, code 0) | met |
-| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.4 deg worst (rep_ac, tt, code 0) | met |
-| startup_ends (project) | +-2% at codes 0, 63 | 0.034% worst (startup, ss_cold, code 63) | met |
-| vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | met |
-| score (project) | +-0.04 mV/K | +0.016/-0.006 (tt), +0.026/-0.005 (ss_cold), +0.018/-0.008 (ff_hot) (score) | met |
-| itail (project) | +-0.3% | -1.92/+0.89% (tt), -3.41/+1.52% (ss_cold), -1.15/+0.66% (ff_hot) (itail, code 32) | missed (pending) |
-| core_f (tupclk_core) | 35-65 MHz at code 32 | met on the schematic (core); no layout yet | pending |
+| row | limit | figure (bench, corner) | netlist | schematic before | status |
+|---|---|---|---|---|---|
+| core_f (tupclk_core) | 35-65 MHz at code 32 | 49.96 (tt), 43.40 (ss_cold), 55.44 MHz (ff_hot) (core) | extracted, core alone | 49.93 MHz (tt) | met; DRC zero, LVS match, signoff PASS |
+| f_typ | 47.5-52.5 MHz at tt | 49.49 MHz (clk, tt) | extracted | 49.45 | met |
+| f_run | 35-65 MHz | 44.30 (ss_cold) to 53.88 MHz (ff_hot) (clk, code 32) | extracted | 43.48-55.14 | met |
+| duty | 45-55% | 50.16-50.39% (clk, ff_hot worst) | extracted | 50.16-50.41 | met |
+| idd | <= 0.8 mA at tt | 0.301 mA (clk, tt) | extracted | 0.301 | met |
+| trim | +-1% | +0.23% (tt, code 34), +0.03% (ss_cold, code 49), -0.21% (ff_hot, code 16) (trim) | extracted | +0.18/+0.17/+0.09 | met |
+| trim_step | 0.5-0.8% | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) | extracted | 0.608-0.700 | met |
+| trim_up | >= 3% | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | 8.98-35.4 | met |
+| trim_down | >= 3% | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) | extracted | 9.24-28.4 | met |
+| drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at -40 C (trim) | extracted | -1.74/+0.06 worst | met (aim +-2% met) |
+| drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.56% (trim, tt samples; codes 22-47) | extracted | -2.64/+0.34 | met |
+| pm_ldo | >= 45 deg | 83.0 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | 85.7 | met |
+| pm_rep | >= 45 deg | 84.5 deg worst (rep_ac, tt) | extracted | 84.7 | met |
+| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | 1.5-5.6 | missed, stretch |
+| startup | +-2% from 5 us | 0.021% worst (startup, ss_cold) | extracted | 0.019 | met |
+| ref_start | 0.98-1.02 | 0.9999-1.0001 (refstart) | schematic | 0.9999-1.0000 | met |
+| observe | +-2 mV | -0.042 mV worst (tmode, tt) | extracted | -0.045 | met |
+| force | +-1% | -0.054% worst (tmode, tt) | extracted | -0.056 | met |
+| count16 | +-1 count | -0.18 (tt), +0.13 (ss_cold), -0.21 (ff_hot) (cnt, Verilator in d_cosim) | extracted | -0.23..+0.43 | met |
+| model, long_gate | +-1%, +-1 count | model not built | - | - | pending |
+| logic_bench, flow_* | 0 failures, slack >= 0, 0 violations | logic bench and flow not built | - | - | pending |
+| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.89-50.34% (trim) | extracted | 49.88-50.38 | met |
+| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 79.6 deg worst (ldo_ac, ff_hot, code 0) | extracted load | 82.7 | met |
+| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | 84.4 | met |
+| startup_ends (project) | +-2% at codes 0, 63 | 0.029% worst (startup, ss_cold, code 63) | extracted | 0.034 | met |
+| vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | -0.26/+0.20 | met |
+| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.020/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | missed at ff_hot (pending) |
+| itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | -1.92/+0.89, -3.41/+1.52, -1.15/+0.66 | missed (pending) |
 
-What the corners show: with the ring and the compensation cell designed
-together (score row), the drift after trim stays within +-1.8% at every
-corner, the -40 C end worst, and every corner trims (codes 15-50 of 0-63)
-with at least 9% of range left. Open: the tail-ratio row, sigma(f) before
-trim (3.4% against the 2% aim) and the LDO's supply rejection (stretch);
-the plan's replica budget and the compensation cell's pins differ from
-shared/architecture.md (signoff/pending). The crossings (make crossings)
-and the convergence check (make conv) are recorded in docs/design-notes.md.
+What the drawn core shows: each ring node carries 21-25 fF of extracted
+wire against the 5-7 fF first estimated; with the node capacitor at 33/1
+(was 35/1) the extracted core runs where the schematic did (49.96 against
+49.93 MHz, core, tt), and every row of the whole IP moves by less than its
+margin: the drift after trim stays within +-1.7% at every corner (the
+-40 C end worst), every corner trims (codes 16-49 of 0-63) with at least 9%
+of range left. The wire has no temperature term and takes the place of part
+of the capacitor whose term the co-design uses, so the project's score row
+now misses at ff_hot by 0.006 mV/K (docs/design-notes.md, "The drawn
+core"). Open: the score and tail-ratio rows, sigma(f) before trim (4.2%
+against the 2% aim), the LDO's supply rejection (stretch), CI's time (58
+minutes against the 30-minute aim); the plan's replica budget and the
+compensation cell's pins differ from shared/architecture.md
+(signoff/pending). The crossings (make crossings) and the convergence check
+(make conv) are recorded in docs/design-notes.md (schematic, before the
+drawing).
 
 ## Commands
 
@@ -146,33 +160,38 @@ compensation cell from scripts/gen_comp.tcl.
 
 ## Cost of a frequency point
 
-A frequency point of the trim and tstep benches is the whole IP (every leaf
-as transistors, schematic) run 0.45 us from its operating point with a small
-.ic offset on one ring node, settled (V_CTRL's per-period means within
-0.1 mV over the last 0.25 us) and measured over that window, at 200 ps
-largest step with KLU, in one ngspice session per corner. In the CI run
-below a point took 11.2 s of one core (8 runs at once); the first circuit's
-took 3.1-3.4 s on an idle machine. The compensation cell's ladder (443 unit
-resistors, 184 MOS of selector and decoders) and the larger replica and
-converter make the difference. The single-run decks use 100 ps steps.
+A frequency point of the trim and tstep benches is the whole IP (the drawn
+core as its reduced extraction, every other leaf as schematic transistors)
+run 0.45 us from its operating point with a small .ic offset on one ring
+node, settled (V_CTRL's per-period means within 0.1 mV over the last
+0.25 us) and measured over that window, at 200 ps largest step with KLU, in
+one ngspice session per corner. In CI's run with the drawn core a point
+took 20.9 s of one core with eight runs at once (11.2 s in the last
+run before the drawing; the first circuit's 3.1-3.4 s on an idle machine).
+Alone on an idle machine the extracted core costs about 20 % more than its
+schematic (the core bench's deck: 74 against 62 s; the extraction keeps
+R201's 443 unit resistors one by one, against the schematic's 215
+elements); the rest is the runs sharing the machine. The single-run decks
+use 100 ps steps.
 
-| bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI) |
+| bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI, eight at once) |
 |---|---|---|---|
-| clk | 3 | 1.2 us | about 45 s |
-| trim | 3 + 20 mismatch samples at tt | 16 points | about 3 min |
-| tstep | 3 | 64 points | about 12 min |
-| startup | 3 x 3 codes (32, 0, 63) | 15 us from a ramp | about 7.5 min |
-| tmode | 3 | 6.0 us | about 3.5 min |
-| cnt | 3 | 11.3 us with the counter in d_cosim | about 8 min |
-| itail | 3 | 3 x 3 us of the core | about 2.3 min |
-| score | 3 | 12-14 transients of the ring, 3 us each | about 1.6 min |
+| clk | 3 | 1.2 us | about 80 s |
+| trim | 3 + 20 mismatch samples at tt | 16 points | about 5.4 min |
+| tstep | 3 | 64 points | about 22 min |
+| startup | 3 x 3 codes (32, 0, 63) | 15 us from a ramp | about 14.5 min |
+| tmode | 3 | 6.0 us | about 6.5 min |
+| cnt | 3 | 11.3 us with the counter in d_cosim | about 15 min |
+| vref_t | 3 | 3 x 10 us of the whole IP from a ramp | about 15 min |
+| itail | 3 | 3 x 3 us of the core | about 4 min |
+| score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 7.5 min |
 | ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
-| ldo_psrr, refstart, vref_t | 3 | ac; 105 us of the reference alone; operating points | seconds |
+| ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
 
-The whole `.ci/run` on a clean clone (set-up, build, tests and both
-`signoff run`s) took 35.6 and 32.2 minutes of wall time on 8 cores in two
-clean-clone runs (the first run's whole-IP
-sign-off 34.5 of them; about 224 minutes of CPU, summed from each run's
-time), over the 30-minute aim (signoff/pending, ci_time);
-on a 2-core machine expect about two hours. Before the corner work it took
-14.9 minutes (97 minutes of CPU).
+The whole `.ci/run` on a clean clone (set-up, build, layout and
+extraction, tests and both `signoff run`s) took 58.0 minutes of wall time
+on 8 cores with the drawn core and nothing else running (about 420 minutes
+of CPU, summed from each run's time; 65.5 minutes in a first run with a
+few other jobs beside it), against the 30-minute aim (signoff/pending,
+ci_time); 32-36 minutes before the core was drawn. On a 2-core machine
+expect about three and a half hours.

@@ -288,6 +288,15 @@ device, some 650 uA, against the 0.8 mA idd row; a larger unit for every
 load, M218 and the replica (W/L 2/2, a quarter of the mismatch variance)
 is the lever left, and it re-opens the score sweep.
 
+On the drawn core (CI's first run with it, trim bench, tt, extracted): f
+at code 32 over the 20 samples has a mean of 48.95 MHz and a sample sd of
+2.03 MHz, 4.2 % (3.4 % on the schematic); the samples trim to codes 22-47
+and drift -2.15/+1.56 % (drift_mc). The reduced extraction keeps each
+group's spread (a merged group of k units is one device with mult = k, and
+the kit scales its draw by 1/sqrt(w l mult), as for k draws averaged); the
+samples' draws differ from the schematic's, and with 20 samples the sd is
+itself uncertain by about a sixth.
+
 ### The tail ratio (project row itail, missed)
 
 The ring's tail current averaged over 20 periods against 3 I_CO (bench
@@ -466,8 +475,8 @@ uses (R13): the ring's need over 27..85 C moves about +0.03 mV/K and over
 schematic's table above), and the cell's slope does not follow. Bench score
 on the extraction: -0.005/-0.039 mV/K (tt), +0.020/-0.026 (ss_cold),
 -0.010/-0.046 (ff_hot, missed against +-0.04). The drift rows hold (trim,
-extracted): -1.48/+0.20 % (tt, with W 32), -1.26/+0.06 % (ss_cold),
--1.62/+0.30 % (ff_hot), inside the +-2 % aim.
+extracted, CI's run): -1.55/+0.23 % (tt), -1.26/+0.06 % (ss_cold),
+-1.62/+0.30 % (ff_hot), inside the +-2 % aim; drift_mc -2.15/+1.56 %.
 
 Attempt 1 (made): re-centre f with the node capacitor's width (W 33),
 which keeps the frequency but not the capacitor's share; the score above is
@@ -572,6 +581,22 @@ faster stage. The row stays in signoff/pending with these figures.
   V_ref 1.30/1.27 V), 266/239 (tt), 407/376 (ff/85).
 
 ## CI (.ci/run)
+
+- **CI failed on the first PASS verdict.** The drawn core's sign-off ended
+  `SIGNOFF PASS tupclk_core: 6 passed; ...`, with a colon after the name,
+  and the script looked for the name followed by a space (as the OPEN line
+  has it), found no verdict and exited 1 after a run in which every test
+  passed (first clean-clone run with the drawn core). Fix: the name may be
+  followed by a colon or a space.
+- **CI took 58.0 minutes with the drawn core** (32-36 before; 65.5 in a
+  first run with other jobs beside it): about 420 minutes of CPU (trim 129,
+  startup 105, tstep 68, cnt 35, vref_t 31, score 18, tmode 15); a whole-IP
+  point 20.9 s against 11.2 s. Alone on an idle
+  machine the extracted core's deck costs 74 s against its schematic's
+  62 s (core bench's deck, 4 us), and without its 2107 capacitors 74 s
+  too, so the resistors kept one by one and the extra nodes take the 20 %;
+  the rest comes from eight runs sharing the machine. Open
+  (signoff/pending, ci_time).
 
 - **CI failed on an OPEN sign-off.** The script's `case` compared the whole
   verdict line ("SIGNOFF OPEN tupclk (not signed off): ...") with the bare
