@@ -466,6 +466,20 @@ circuit; it is not explained, and it is gone on the final layout.
   points 30 mV either side of VSEL0, which the bench's figures do not use,
   are left to `make score`: about 35 s a point, 6-7 min a corner.
 
+- **benches/ldo_load.spice still included the core's SPICE level** after
+  the core became a drawn cell: signoff dropped the deck's copy of
+  tupclk_core, so the extraction was simulated, but the ring level came
+  along unused (seen in vref_t's deck of the first run with the drawn core).
+  Fix: the include is gone; figures unchanged in the next run.
+- **Open in the score bench's bench mode:** the 30-period frequency count
+  starts at 0.6 us from the operating point, while settling is judged on
+  V_CTRL's means over 1.0-1.3 and 1.3-1.6 us, so the count begins before
+  the window that shows the point settled (the clk bench's record says f is
+  within 0.01 % of final 0.2 us from the operating point at tt; not shown
+  at the other corners). A point below about 30 MHz would not fit 30
+  periods before 1.6 us and fails the bench (no figure is printed). Not
+  mended here: to be moved to a count inside the settled window.
+
 ### The score row on the extraction (missed at ff_hot)
 
 The drawn ring's wire (20-25 fF a node, no temperature term) takes the
