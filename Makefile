@@ -21,6 +21,8 @@ help:
 	@echo "make comp-sch  re-write the generated compensation cell schematic"
 	@echo "make layout    draw the core in Magic (build/layout/tupclk_core.gds)"
 	@echo "make layout-png  the layout's picture for the docs (docs/layout.png)"
+	@echo "make datasheet-plots  the datasheet's plots docs/ds_*.png and their tables (outside CI)"
+	@echo "make jitter    the period-jitter estimate from .noise, docs/ds_jitter.txt (outside CI)"
 
 all: netlist loop cosim core-netlist layout extract
 
@@ -161,3 +163,13 @@ build/layout/tupclk_core.sim.spice: build/layout/tupclk_core.gds build/core/tupc
 # The layout's picture (committed): KLayout with the kit's layer colours.
 layout-png: build/layout/tupclk_core.gds
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $< docs/layout.png
+
+# The datasheet's plots and the period-jitter estimate (outside CI): the
+# whole IP with the core's extraction at the locked corners, at most two
+# ngspice sessions at once; docs/ds_NAME.png and docs/ds_NAME.txt (the
+# numbers, what made them, the date and the cost).
+.PHONY: datasheet-plots jitter
+datasheet-plots: netlist build/layout/tupclk_core.sim.spice
+	tclsh scripts/ds_plots.tcl
+jitter: netlist build/layout/tupclk_core.sim.spice
+	tclsh scripts/jitter.tcl

@@ -10,6 +10,8 @@ tupclk cnt: whole IP and the edge counter (Verilator in d_cosim), 16-cycle gate
 * the first edge that sees START and closes it 16 cycles later), checks that
 * V_CTRL's per-period means have settled (0.1 mV) before the window, and prints err_counts = code minus
 * the ngspice-measured frequency over that window times the gate (1.6 us).
+* Largest step 200 ps, as the sweep benches (0.04 % of frequency against
+* 100 ps, 0.03 count on this gate).
 .options klu
 .param code=32 s1=0 s0=0
 vsup vdd_src 0 {vdd}
@@ -33,7 +35,7 @@ acnt [d_tclk d_rst d_start d_gsel d_clk] [d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_
 .model cnt_rtl d_cosim simulation="$ROOT/build/cosim/tupclk_counter_cosim.so"
 aout [d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] cnt_out
 .model cnt_out dac_bridge out_low=0 out_high=1 t_rise=1e-10 t_fall=1e-10
-.tran 100p 11.3u
+.tran 200p 11.3u
 .control
 save v(clk) v(tclk) v(start) v(xdut.vctrl) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
 run

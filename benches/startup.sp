@@ -1,14 +1,16 @@
 tupclk startup: whole IP from a 1 us supply ramp, no kick, no .ic
 * The supply ramps from 0 V to vdd over 1 us; the ring must start by itself
-* (uic: every node starts at 0 V, no operating point). 15 us are simulated;
+* (uic: every node starts at 0 V, no operating point). 10 us are simulated;
 * benches/startup_post.tcl takes the final frequency over the last 3 us
-* (per-period means of V_CTRL within 0.1 mV of the last there) and prints the
-* error of every period from 5 us on.
+* (per-period means of V_CTRL within 0.1 mV of the last there, or no
+* figure) and prints the error of every period from 5 us on. Largest step
+* 200 ps: a frequency 0.04 % below a 100 ps run (the sweep benches' record),
+* the same in every period, so the errors against final do not move.
 .options klu
 .param code=32 s1=0 s0=0
 vsup vdd_src 0 pwl(0 0 1u {vdd})
 .include ip_fixture.spice
-.tran 100p 15u uic
+.tran 200p 10u uic
 .control
 save v(clk) v(xdut.vctrl) v(xdut.vref)
 run

@@ -26,6 +26,8 @@ tupclk tmode: test modes on the whole IP: observe V_ref, observe V_COMP, force
 * moved < 0.1 mV (mean over 100 ns) over the 200 ns before each frequency
 * window. Frequencies: CLK_OUT rising edges at VDD/2 over at least 15 periods.
 * Figures: obs_err_mv (twice: mode 01, then mode 10), force_err_pct.
+* Largest step 200 ps, as the sweep benches (0.04 % of frequency against
+* 100 ps, alike in both modes).
 .options klu
 .param code=32
 vsup vdd_src 0 {vdd}
@@ -54,7 +56,7 @@ cclk clk 0 50f
 .control
 save v(clk) v(atest) v(xdut.vref) v(xdut.vcomp) v(xdut.vctrl) v(xdut.vsel) v(vdd)
 stop when time = 4600n
-tran 100p 6000n
+tran 200p 6000n
 * ---- stopped at 4.6 us in mode 10: read V_COMP with the meter ----
 let vh = v(vdd)[0]/2
 let w1 = (time gt 600n) * (time lt 700n)

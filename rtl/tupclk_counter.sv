@@ -21,6 +21,8 @@
 // A dead CLK_OUT (held low or high) therefore reads 0 with DONE on time,
 // never a stale count. The count saturates at 16383.
 // RST_N asserts asynchronously and is released synchronously in each domain.
+// GSEL is a static tester pin, read once, unsynchronised, on the TCLK edge
+// that opens the gate (the end of ARM): hold it steady from START to DONE.
 `timescale 1ns/1ps
 module tupclk_counter #(
     parameter int CLR_CYCLES  = 2,

@@ -11,13 +11,15 @@
 #
 # For each corner (tt; ss_cold = ss, res/cap high, 1.62 V; ff_hot = ff,
 # res/cap low, 1.98 V), one ngspice session of the ring and replica alone:
-# VSEL forced through 1 kOhm, V_ref 1.30 V through 10 Ohm, both ramped in
+# VSEL forced through 1 kOhm, V_ref 1.30 V through 10 Ohm (0.1 Ohm in bench mode), both ramped in
 # 1 us with VDD (the ring starts from the ramp, no kick or .ic), IB from VDD
 # through 260 kOhm, ring outputs loaded by kit MOS gates as the converter.
-# Each point is a 3 us transient (0.1 ns step; in bench mode 1.6 us from the
-# operating point, see ring_deck); V_CTRL's means over 2.6-2.8
+# Each point is a 3 us transient (0.1 ns step); V_CTRL's means over 2.6-2.8
 # and 2.8-3.0 us agree within 0.1 mV or the point fails; f from 30 periods
-# of OUTP-OUTN from 1.6 us. At 27 C a secant search finds VSEL0, the value
+# of OUTP-OUTN from 1.6 us. In bench mode a point is 1.6 us from the
+# operating point (see ring_deck): V_CTRL's halves 1.0-1.3 and 1.3-1.6 us,
+# and f from 20 periods from 1.0 us, inside that settled window. At 27 C a
+# secant search finds VSEL0, the value
 # that gives 50 MHz (the die after trim), and two points 30 mV either side;
 # at -40 and 85 C the same search finds the V_CTRL that gives f(VSEL0, 27 C).
 # needed slope = (V_CTRL(27) - V_CTRL(-40))/67 K and (V_CTRL(85) -
@@ -92,11 +94,12 @@ proc ::score::ring_deck {file corner incl} {
         # from the operating point with a small offset on OUTP (as the clk
         # bench): a point then costs 1.6 us, not 3 us from a ramp, since the
         # whole core is simulated (start-up from the ramp is the startup
-        # bench's).
+        # bench's). V_ref through 0.1 Ohm: the whole core's 0.2 mA drops
+        # 20 uV (10 Ohm put V_ref 2 mV low, about 0.3 mV of V_COMP).
         puts $fh {.param vs=0.88
 Vdd vdd 0 {vdd}
 Vrs vrefs 0 1.30
-Rref vrefs vref 10
+Rref vrefs vref 0.1
 Rib vdd ib 260k
 Vsel vsels 0 {vs}
 Rsel vsels vsel 1k
@@ -142,18 +145,22 @@ proc ::score::point {temp vsel} {
     cmd "option temp=$temp"
     global env
     set st [expr {[info exists env(SCORE_STEP)] ? $env(SCORE_STEP) : "0.1n"}]
-    # windows (us): end of run, start of the 30-period count, the two
-    # V_CTRL halves, the swing window; from the operating point in bench mode
+    # windows (us): end of run, start of the period count, the two V_CTRL
+    # halves, the swing window, and the periods counted. In bench mode (from
+    # the operating point) the count starts with the settled window: 20
+    # periods from 1.0 us end by 1.47 us at 43 MHz, inside the run, which
+    # V_CTRL's halves (1.0-1.3, 1.3-1.6 us) judge settled. Outside bench
+    # mode (from a ramp, the design records) 30 periods from 1.6 us.
     if {[info exists ::score::bench]} {
-        lassign {1.6 0.6 1.0 1.3 1.0} te tc t1 t2 tw
+        lassign {1.6 1.0 1.0 1.3 1.0 20} te tc t1 t2 tw np
     } else {
-        lassign {3 1.6 2.6 2.8 2.4} te tc t1 t2 tw
+        lassign {3 1.6 2.6 2.8 2.4 30} te tc t1 t2 tw np
     }
     cmd "tran $st ${te}u 0 $st"
     set m {ta tb tf va vb lo hi vsm iv}
     foreach n $m {cmd "let $n = -1"}
     cmd "meas tran ta when v(op)=v(on) rise=1 from=${tc}u"
-    cmd "meas tran tb when v(op)=v(on) rise=31 from=${tc}u"
+    cmd "meas tran tb when v(op)=v(on) rise=[expr {$np + 1}] from=${tc}u"
     cmd "meas tran tf when v(op)=v(on) fall=1 from=${tc}u"
     cmd "meas tran va avg v(vctrl) from=${t1}u to=${t2}u"
     cmd "meas tran vb avg v(vctrl) from=${t2}u to=${te}u"
@@ -167,7 +174,7 @@ proc ::score::point {temp vsel} {
     incr npoint
     set cost [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {$ta > 0 && $tb > $ta && abs($vb - $va) < 1e-4} {
-        set per [expr {($tb - $ta) / 30.0}]
+        set per [expr {($tb - $ta) / double($np)}]
         set f [expr {1e-6 / $per}]
         # differential duty of the first period: OUTP above OUTN
         if {$tf > $ta} {

@@ -18,6 +18,51 @@ before a row may be called out of reach.
 - **vlnggen names its library after a .v file.** With only .sv sources it
   wrote a hidden `.so`. Fix: the co-simulation wrapper is plain Verilog
   (rtl/tupclk_counter_cosim.v), and the Makefile checks the library exists.
+- **The counter bench's first DONE check failed every case.** It expected
+  DONE one TCLK edge after the count's capture; DONE rises on the edge that
+  captures it: edge 3 + CLR + ARM + N + WAIT after START, 101 or 1109 with
+  the defaults (the R11 bench prints 102 or 1110 because it reads DONE at
+  the next edge). Fix: the bench checks that formula
+  (tb/tupclk_counter_tb.sv).
+- **What the RTL benches cannot see.** Counting on the first gate
+  synchroniser flop (one stage dropped) passes both benches, since both gate
+  edges move alike; a dropped START synchroniser stage is caught by the
+  third-edge check. The planted logic fault is therefore the gate timer's
+  off-by-one (tests/faults/counter_gate_off_by_one.patch: 51 failed checks).
+- **GSEL is read unsynchronised** on the TCLK edge that opens the gate (found
+  by the counter bench's GSEL case). It is a static tester pin: the RTL
+  header and the datasheet now say to hold it from START to DONE.
+- **The flow's first SDC gave -10.0 ns** on the CLK_OUT-side reset
+  synchroniser: RST_N bounded into CLK_OUT with set_max_delay 10 ns carried
+  its 20 ns input delay. Fix: RST_N into the CLK_OUT domain is a false path
+  (asynchronous assertion, release timed by orst_q); into TCLK it keeps its
+  input delay (flow/constraint.sdc).
+- **OpenROAD 26Q2 names its corners scenes:** report_worst_slack -corner
+  stops with STA-0562. Fix: sta::worst_slack -max|-min -scene NAME and
+  report_checks -scenes (flow/final_sta.tcl).
+
+## Real-number model (model/tupclk_model.sv, benches/model.tcl)
+
+- **The ring's kick was ignored** in the model bench's force-mode deck:
+  `.ic v(xcore.op)=0.2` named no node (OP is the top-level net `op`); the
+  ring left its balanced operating point only after 0.13 us and V_CTRL was
+  still moving at the end, so the settling check failed and no figure was
+  printed. Fix: `.ic v(op)=0.2`; the points settle at 0.01-0.16 us.
+- **VREF forced through 10 Ohm sat 2.07 mV low** at the core's 0.207 mA, and
+  V_COMP about 0.3 mV low (about 0.25 % of f). Fix: 0.1 Ohm (20 uV). The
+  score bench had the same 10 Ohm; it now uses 0.1 Ohm too (the design
+  record decks under benches/blk/ keep 10 Ohm, stated in their headers;
+  signoff/pending, blk_vref_drop).
+- **fit::cross divided integers** (3/2 = 1) when given whole numbers; its own
+  tcltest case caught it. Fix: double().
+- **First SV draft:** always_comb over reals draws Icarus warnings, and
+  `always @*` does not run at time 0 when no input changes. Fix: the law as
+  functions on continuous assignments.
+- **Half periods rounded to 1 fs** let the model's clock drift 4e-8 from its
+  law. Fix: edge times kept in absolute real time.
+- **V_COMP at nine codes, not 64:** a quadratic in the code fits all 64
+  codes within 0.046 mV at tt (one development run); the bench then checks
+  V_COMP at the trimmed code against its transistors (within 0.12 mV).
 
 ## Reference (xschem/tupclk_bmref.sch)
 
@@ -78,8 +123,25 @@ before a row may be called out of reach.
   and ldo_ac puts a Tian probe there (tt 71.7/90.3/90.2 deg at 50/300/500 uA
   stand-in loads, matching a probe in a flattened copy).
 - **Supply rejection at 1 MHz is 7.6-11.0 dB** (ldo_psrr with the IP's own
-  load, schematic, three corners) against the 20 dB stretch row; not worked
-  on yet.
+  load, schematic, three corners) against the 20 dB stretch row; 1.5-5.5 dB
+  after the corner work's larger core current (ldo_psrr, extracted load).
+- **Supply rejection, attempt 1 (stretch row psrr, 20 dB at 1 MHz).** What
+  limits it, from the ldo_psrr deck at tt with more probes: VBG itself
+  carries the supply's ripple at 1 MHz (10.7 dB down) and the LDO passes it
+  on with its gain of 5/3; the pass device's gate follows VDD to 23.9 dB.
+  (a) Three times and ten times the 10 pF MOS decap on VREF: 3.3 and
+  2.7 dB against 3.5 (the lower output pole takes loop gain at 1 MHz);
+  the phase margin was not run for these (ldo_ac reads `make loop`'s copy
+  of the netlist, which the experiment did not change). (b) VBG through an ideal 1 MOhm
+  and 1 nF to the LDO's input: 12.7 dB; 0.5 pF (a 0.5 us time constant):
+  12.0 dB, so the LDO's own path stops near 13 dB. (c) The same filter with
+  kit devices, res_high_po_0p35 L 200 (about 200 kOhm) and an nfet_01v8 W 20
+  L 15 MOS capacitor (about 2.5 pF): 12.9 dB (tt), 14.7 dB (ff_hot); at
+  ss_cold the deck's operating point did not converge with the filter
+  (ldo_psrr deck copies, schematic with the extracted load). Not built: the
+  filter changes the LDO's topology (a design review first), its time
+  constant slows V_ref's start (startup, refstart), and 20 dB also needs
+  about 7 dB more loop gain at 1 MHz. Best figure stays 1.5-5.5 dB.
 
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
 
