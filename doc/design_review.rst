@@ -123,16 +123,21 @@ R11 A stopped CLK_OUT hangs DONE or leaves a stale count
   Failing case: the gate crossing and DONE need CLK_OUT edges. Severity:
   locked (count16; the tester). Fix: START clears asynchronously; DONE
   from the TCLK side. Test: tb/tupclk_counter_r11_tb.sv (Icarus,
-  tests/counter.test). Result: held low and high read 0 with DONE on time,
-  1 MHz reads 2, 200 MHz saturates at 16383, no unknown output. Status:
-  closed.
+  tests/counter.test); the counter's self-checking bench around the
+  real-number model and its reset test (tb/tupclk_counter_tb.sv,
+  tb/tupclk_counter_reset_tb.sv; bench logic, row logic_bench). Result:
+  held low and high read 0 with DONE on time, 1 MHz reads 2, 200 MHz
+  saturates at 16383, no unknown output (R11 bench); 0 of 54 + 7 checks
+  failed (logic, CI's run). Status: closed.
 
 R12 CI time rests on an unmeasured cost per point
   Failing case: about 620 frequency points of unknown cost. Severity:
   project (CI time). Fix: one session per bench per corner; measured cost
   table in README. Test: the CI run's own time. Result (first circuit):
-  3.1-3.4 s a point; .ci/run 14.9 min on 8 cores. Status: re-measured for
-  the corner work's core (README).
+  3.1-3.4 s a point; .ci/run 14.9 min on 8 cores. With the drawn core and
+  every bench built: 16.9 s a point with eight runs at once, .ci/run 38.0
+  min on 8 cores against the 30-minute aim. Status: open (README's cost
+  table; signoff/pending, ci_time).
 
 Review cases of the first circuit
 ---------------------------------

@@ -15,7 +15,14 @@ proc ::meas::read_wrdata {file {column 0}} {
     if {![file readable $file]} {
         error "meas: no waveform file $file"
     }
-    set key [list $file [file mtime $file] [file size $file]]
+    # The key holds the file's last 256 bytes too: a session that rewrites
+    # the file within one second at the same size (ngspice's fixed-width
+    # lines) must not get the old waveform back.
+    set fh [open $file rb]
+    seek $fh [expr {max(0, [file size $file] - 256)}]
+    set tail [read $fh]
+    close $fh
+    set key [list $file [file mtime $file] [file size $file] $tail]
     if {![info exists cache] || [lindex $cache 0] ne $key} {
         set cache [list $key [ReadColumns $file]]
     }

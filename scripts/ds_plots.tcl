@@ -12,8 +12,8 @@
 # steps, V_CTRL settled, mean frequency over the last 0.25 us), models from
 # scripts/kit_header.tcl at the corner, reltol 1e-4 as signoff's.
 #   corner_tt, corner_ss_cold, corner_ff_hot (plots drift and supply):
-#       SAR trim at 27 C, 1.8 V as benches/trim.tcl (nearer of the last two
-#       codes), then the trimmed code at six temperatures x 1.62/1.8/1.98 V
+#       SAR trim at 27 C, 1.8 V (nearer of the last two codes: the code
+#       that benches/trim.tcl's bracketing search also finds), then the trimmed code at six temperatures x 1.62/1.8/1.98 V
 #       and at 27 C over seven supplies; at tt also the uncompensated case:
 #       test mode force (TSEL 11) with ATEST driven through 1 kOhm at the
 #       V_COMP that the trimmed code gives at 27 C, 1.8 V (so V_COMP no
@@ -87,7 +87,8 @@ proc ::dsp::f_of {p} {
     return [dict get $p f_mhz]
 }
 
-# dsp::trim: the trim bench's search (benches/trim.tcl) at 27 C, 1.8 V:
+# dsp::trim: a successive-approximation trim at 27 C, 1.8 V (the code that
+# the trim bench's bracketing search, benches/lib/trimsearch.tcl, finds):
 # returns {code f points}.
 proc ::dsp::trim {} {
     variable target
@@ -291,8 +292,15 @@ namespace eval ::plot {
 
 # plot::nice_ticks MIN MAX ?N?: round tick values covering MIN..MAX.
 proc ::plot::nice_ticks {min max {n 6}} {
-    set span [expr {$max - $min}]
-    if {$span <= 0} {set span [expr {abs($max) > 0 ? abs($max) : 1.0}]}
+    if {$max < $min} {error "plot: axis range $min to $max runs backwards"}
+    # (double: integer ends would divide as integers)
+    set span [expr {double($max - $min)}]
+    if {$span <= 0} {
+        # one value: an axis around it
+        set span [expr {abs($max) > 0 ? double(abs($max)) : 1.0}]
+        set min [expr {$min - 0.5 * $span}]
+        set max [expr {$max + 0.5 * $span}]
+    }
     set raw [expr {$span / $n}]
     set mag [expr {pow(10, floor(log10($raw)))}]
     foreach m {1 2 2.5 5 10} {
@@ -619,7 +627,7 @@ proc ::dsp::plot_drift {} {
         hlines {{0 "#888888" ""}}]
     plot::render [ds::path docs/ds_drift.png] [list [list {58 30 378 345} $spec]] [ds::path build/ds/ds_drift.mvg]
     set cost [cpu_min {*}[dict values $rs]]
-    set text [table_head drift "frequency against temperature after trim, each corner trimmed at 27 C, 1.8 V (SAR as benches/trim.tcl), in % of that trimmed frequency" \
+    set text [table_head drift "frequency against temperature after trim, each corner trimmed at 27 C, 1.8 V (SAR; the code benches/trim.tcl finds), in % of that trimmed frequency" \
         [made_lines [dict get $rs tt] "one ngspice session per corner (jobs corner_tt, corner_ss_cold, corner_ff_hot: benches/lib/ipsweep.tcl points in benches/ip_fixture.spice, 0.45 us from the operating point at 200 ps, V_CTRL settled within 0.1 mV, mean f over the last 0.25 us); uncompensated: TSEL 11 with ATEST driven through 1 kOhm at V_COMP(27 C)"] \
         "[cpu_min {*}[dict values $rs]] for the three corner sessions (trim, these points and the supply points of docs/ds_supply.txt)"]
     foreach s $summary {append text "# $s\n"}
@@ -723,8 +731,8 @@ proc ::dsp::plot_trim {} {
     set fmin 1e9
     set fmax 0
     foreach {c f} $pts {set fmin [expr {min($fmin, $f)}]; set fmax [expr {max($fmax, $f)}]}
-    lappend summary [format "tt: %.3f MHz (code 0) to %.3f MHz (code 63), %+.1f%%/%+.1f%% of 50 MHz; steps %.3f-%.3f %% (%d steps)" \
-        [lindex $pts 1] [lindex $pts end] [dev [lindex $pts 1] $target] [dev [lindex $pts end] $target] \
+    lappend summary [format "tt: %.3f MHz (code %d) to %.3f MHz (code %d), %+.1f%%/%+.1f%% of 50 MHz; steps %.3f-%.3f %% (%d steps)" \
+        [lindex $pts 1] [lindex $pts 0] [lindex $pts end] [lindex $pts end-1] [dev [lindex $pts 1] $target] [dev [lindex $pts end] $target] \
         [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps] [llength $steps]]
     set res [list $lo $hi]
     foreach {job c} {codes_ss ss_cold codes_ff ff_hot} {
@@ -741,8 +749,8 @@ proc ::dsp::plot_trim {} {
         }
         lappend series [dict create pts $p2 color [dict get $colors $c] width 1.5 dash "6 3" marker 1]
         lappend legend [list "[dict get $names $c] (every 8th code)" [dict get $colors $c] "6 3" 1.5 1]
-        lappend summary [format "%s: %.3f MHz (code 0) to %.3f MHz (code 63), %+.1f%%/%+.1f%% of 50 MHz" \
-            $c [lindex $p2 1] [lindex $p2 end] [dev [lindex $p2 1] $target] [dev [lindex $p2 end] $target]]
+        lappend summary [format "%s: %.3f MHz (code %d) to %.3f MHz (code %d), %+.1f%%/%+.1f%% of 50 MHz" \
+            $c [lindex $p2 1] [lindex $p2 0] [lindex $p2 end] [lindex $p2 end-1] [dev [lindex $p2 1] $target] [dev [lindex $p2 end] $target]]
     }
     set spec [dict create title "Frequency against trim code, 27 C, 1.8 V" \
         xlabel "trim code" ylabel "frequency (MHz)" xr {0 63} xticks {0 8 16 24 32 40 48 56 64} \
@@ -765,15 +773,18 @@ proc ::dsp::plot_startup {} {
     set final [dict get $r final]
     set per [dict get $r periods]
     # start-up time to within 2 %: the start of the first period from which
-    # every later period is within 2 % of the final frequency
+    # every later period is within 2 % of the final frequency (periods are
+    # kept as {middle f}: a period of f MHz starts 0.5/f us before its middle)
     set t2 ""
     set first ""
     foreach {tm f} $per {
-        if {abs($f - $final) > 0.02 * $final} {set t2 ""} elseif {$t2 eq ""} {set t2 $tm}
+        set ts [expr {$tm - 0.5e-6 / $f}]
+        if {abs($f - $final) > 0.02 * $final} {set t2 ""} elseif {$t2 eq ""} {set t2 $ts}
     }
     set t2p ""
     foreach {tm f} $per {
-        if {abs($f - $final) > 0.001 * $final} {set t2p ""} elseif {$t2p eq ""} {set t2p $tm}
+        set ts [expr {$tm - 0.5e-6 / $f}]
+        if {abs($f - $final) > 0.001 * $final} {set t2p ""} elseif {$t2p eq ""} {set t2p $ts}
     }
     set vref {}
     set vctrl {}
@@ -814,12 +825,14 @@ proc ::dsp::plot_startup {} {
         "[cpu_min $r] (one 15 us transient)"]
     foreach s $summary {append text "# $s\n"}
     append text "# t(us)  V_ref(V) V_CTRL(V) f(MHz, the period around t; - before the first edge)\n"
-    set k 0
-    set n [llength $per]
+    # the period that t falls in: the last one that starts at or before t
+    set starts [lmap {tm f} $per {expr {$tm - 0.5e-6 / $f}}]
+    set k -1
+    set n [llength $starts]
     foreach {t a b} [dict get $r grid] {
-        while {$k + 2 < $n && [lindex $per [expr {$k + 2}]] <= $t} {incr k 2}
+        while {$k + 1 < $n && [lindex $starts [expr {$k + 1}]] <= $t} {incr k}
         set f "-"
-        if {$n && [lindex $per 0] <= $t + 20e-9} {set f [format %.3f [lindex $per [expr {$k + 1}]]]}
+        if {$k >= 0} {set f [format %.3f [lindex $per [expr {2 * $k + 1}]]]}
         append text [format "%6.2f  %.4f  %.4f  %s\n" [expr {$t * 1e6}] $a $b $f]
     }
     ds::write [ds::path docs/ds_startup.txt] $text
@@ -885,4 +898,7 @@ proc ::dsp::main {argv} {
     return [expr {$bad ? 1 : 0}]
 }
 
-exit [::dsp::main $argv]
+# run only as a script (tests/ds.test sources the procs without running)
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::dsp::main $argv]
+}

@@ -278,15 +278,20 @@ proc ::jit::spectra_plot {} {
 }
 
 # jit::read_raw FILE: an ASCII raw file as a dict name -> values (real).
+# Checked: real data, the header's counts of variables and points, every
+# value a number, every point numbered in turn.
 proc ::jit::read_raw {file} {
     set fh [open $file]
     set names {}
-    set vals {}
     set mode head
     set nv 0
+    set np ""
+    set flags ""
     while {[gets $fh line] >= 0} {
         if {$mode eq "head"} {
             if {[regexp {^No. Variables:\s*(\d+)} $line -> nv]} continue
+            if {[regexp {^No. Points:\s*(\d+)} $line -> np]} continue
+            if {[regexp {^Flags:\s*(.*)$} $line -> flags]} continue
             if {[string match Variables:* $line]} {set mode vars; continue}
         } elseif {$mode eq "vars"} {
             if {[string match Values:* $line]} {
@@ -298,11 +303,21 @@ proc ::jit::read_raw {file} {
         }
     }
     close $fh
-    if {$mode ne "vals" || [llength $names] != $nv} {error "jitter: garbled raw file $file"}
-    set nums [regexp -all -inline {[-+0-9.eE]+} $data]
+    if {$mode ne "vals" || $nv < 1 || [llength $names] != $nv} {error "jitter: garbled raw file $file"}
+    if {"real" ni $flags} {error "jitter: raw file $file is not real data (Flags: $flags)"}
+    set nums [regexp -all -inline {\S+} $data]
+    foreach x $nums {
+        if {![string is double -strict $x]} {error "jitter: raw file $file: not a number: $x"}
+    }
     # each point: index, then nv values
     set stride [expr {$nv + 1}]
     if {[llength $nums] % $stride} {error "jitter: raw file $file has a partial point"}
+    set npt [expr {[llength $nums] / $stride}]
+    if {$np ne "" && $npt != $np} {error "jitter: raw file $file has $npt points, its header says $np"}
+    for {set k 0} {$k < $npt} {incr k} {
+        set idx [lindex $nums [expr {$k * $stride}]]
+        if {$idx != $k} {error "jitter: raw file $file: point $k is numbered $idx"}
+    }
     set out {}
     set i 0
     foreach n $names {
@@ -326,11 +341,16 @@ proc ::jit::read_raw {file} {
 proc ::jit::integrate {freqs spec weight T0} {
     variable flo
     variable fhi
+    if {[llength $freqs] < 2 || [llength $spec] != [llength $freqs]} {
+        error "jitter: a spectrum needs two or more points and a value at each ([llength $freqs] frequencies, [llength $spec] values)"
+    }
+    if {$weight ni {sin2 sinc2}} {error "jitter: no weight $weight (sin2 or sinc2)"}
     set pi [expr {acos(-1)}]
     set sum 0.0
     set fcut [expr {20.0 / $T0}]
     foreach f1 [lrange $freqs 0 end-1] f2 [lrange $freqs 1 end] \
             s1 [lrange $spec 0 end-1] s2 [lrange $spec 1 end] {
+        if {!($f2 > $f1)} {error "jitter: spectrum frequencies do not rise ($f1 then $f2)"}
         if {$f2 <= $flo || $f1 >= $fhi} continue
         set a [expr {max($f1, $flo)}]
         set b [expr {min($f2, $fhi)}]
@@ -744,14 +764,15 @@ proc ::jit::getdef {d k} {
 }
 
 # jit::group_of DEV CLASS: the block of a noise generator's device name.
+# (any device letter: m, r, and the d of a resistor's well diode)
 proc ::jit::group_of {dev class} {
     set dev [string tolower $dev]
-    if {[regexp {^[mr]\.xbm\.} $dev]} {return reference}
+    if {[regexp {^[a-z]\.xbm\.} $dev]} {return reference}
     if {[regexp {^r\.xldo\.xr20[23]\.} $dev]} {return ldo_divider}
-    if {[regexp {^[mr]\.xldo\.} $dev]} {return ldo}
-    if {[regexp {^[mr]\.xmux\.} $dev]} {return tmux}
-    if {[regexp {^[mr]\.xd2s\.} $dev]} {return d2s}
-    if {[regexp {^[mr]\.xcore\.(xr\d+)\.} $dev -> d]} {
+    if {[regexp {^[a-z]\.xldo\.} $dev]} {return ldo}
+    if {[regexp {^[a-z]\.xmux\.} $dev]} {return tmux}
+    if {[regexp {^[a-z]\.xd2s\.} $dev]} {return d2s}
+    if {[regexp {^[a-z]\.xcore\.(xr\d+)\.} $dev -> d]} {
         if {![dict exists $class $d]} {error "jitter: no block for core device $d"}
         set c [dict get $class $d]
         return [expr {$c eq "ring" ? "ring_bias" : $c}]
@@ -759,4 +780,7 @@ proc ::jit::group_of {dev class} {
     return bench
 }
 
-exit [::jit::main $argv]
+# run only as a script (tests/ds.test sources the procs without running)
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::jit::main $argv]
+}

@@ -111,6 +111,18 @@ test read-4 {an empty file fails} -body {
     meas::read_wrdata $f
 } -returnCodes error -match glob -result {*fewer than two*}
 
+test read-5 {a file rewritten in the same second at the same size is read again} -body {
+    set f [makeFile " 0.000000e+00  1.000000e+00\n 1.000000e-09  2.000000e+00\n" same.txt $dir]
+    set a [lindex [meas::read_wrdata $f] 1]
+    set m0 [file mtime $f]
+    set fh [open $f w]
+    puts -nonewline $fh " 0.000000e+00  3.000000e+00\n 1.000000e-09  4.000000e+00\n"
+    close $fh
+    file mtime $f $m0
+    set b [lindex [meas::read_wrdata $f] 1]
+    list $a $b
+} -result {{1.000000e+00 2.000000e+00} {3.000000e+00 4.000000e+00}}
+
 test freq-2 {a flat line has no frequency} -body {
     meas::freq_mhz {0 1 2 3} {0 0 0 0} 0.9 0
 } -returnCodes error -match glob -result {*fewer than two rising*}

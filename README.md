@@ -26,10 +26,16 @@ Magic from the kit's own generators (layout/; DRC zero in KLayout's deck and
 Magic's full rules, LVS match) and simulated as its extraction; the
 reference, LDO, converter and test mux are schematic with estimated wire
 loads. Frequency, trim, trim steps and drift after trim are met at tt,
-ss_cold and ff_hot. Open (signoff/pending): the project's score row at
-ff_hot on the extraction and its tail-ratio row (itail), sigma(f) before
-trim against its 2 % aim, the real-number model, logic bench, flow and
-datasheet. This is not a signed-off release.
+ss_cold and ff_hot. The real-number model (model/tupclk_model.sv) takes its
+law from block runs at each corner and agrees with the transistors; the
+counter has its self-checking bench and reset test and goes through the
+kit's stock OpenROAD flow with positive slack and no violation; four
+planted faults (two in circuits, one in the layout, one in the logic) are
+each caught. The datasheet is docs/datasheet.md. Open (signoff/pending):
+the project's score row at ff_hot on the extraction and its tail-ratio row
+(itail), sigma(f) before trim against its 2 % aim, the LDO's supply
+rejection (stretch), CI's time against its 30-minute aim. This is not a
+signed-off release.
 
 ![The drawn core](docs/layout.png)
 
@@ -67,24 +73,27 @@ specification's; rows not met stand in signoff/pending.
 | trim_step | 0.5-0.8% | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) | extracted | 0.608-0.700 | met |
 | trim_up | >= 3% | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | 8.98-35.4 | met |
 | trim_down | >= 3% | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) | extracted | 9.24-28.4 | met |
-| drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at -40 C (trim) | extracted | -1.74/+0.06 worst | met (aim +-2% met) |
+| drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | -1.74/+0.06 worst | met (aim +-2% met) |
 | drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.56% (trim, tt samples; codes 22-47) | extracted | -2.64/+0.34 | met |
 | pm_ldo | >= 45 deg | 83.0 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | 85.7 | met |
 | pm_rep | >= 45 deg | 84.5 deg worst (rep_ac, tt) | extracted | 84.7 | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | 1.5-5.6 | missed, stretch |
-| startup | +-2% from 5 us | 0.021% worst (startup, ss_cold) | extracted | 0.019 | met |
+| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | 1.5-5.6 | missed, stretch (attempt 1 recorded) |
+| startup | +-2% from 5 us | 0.058% worst (startup, ss_cold; 10 us at 200 ps, 0.021% at 15 us and 100 ps) | extracted | 0.019 | met |
 | ref_start | 0.98-1.02 | 0.9999-1.0001 (refstart) | schematic | 0.9999-1.0000 | met |
-| observe | +-2 mV | -0.042 mV worst (tmode, tt) | extracted | -0.045 | met |
-| force | +-1% | -0.054% worst (tmode, tt) | extracted | -0.056 | met |
-| count16 | +-1 count | -0.18 (tt), +0.13 (ss_cold), -0.21 (ff_hot) (cnt, Verilator in d_cosim) | extracted | -0.23..+0.43 | met |
-| model, long_gate | +-1%, +-1 count | model not built | - | - | pending |
-| logic_bench, flow_* | 0 failures, slack >= 0, 0 violations | logic bench and flow not built | - | - | pending |
+| observe | +-2 mV | -0.040 mV worst (tmode, tt) | extracted | -0.045 | met |
+| force | +-1% | -0.056% worst (tmode, tt) | extracted | -0.056 | met |
+| count16 | +-1 count | -0.17 (tt), +0.13 (ss_cold), -0.19 (ff_hot) (cnt, Verilator in d_cosim) | extracted | -0.23..+0.43 | met |
+| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.113..+0.031% (tt, code 34), +0.021..+0.103% (ss_cold, code 49), -0.138..+0.046% (ff_hot, code 16) (model) | model against extracted | - | met |
+| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.144..+0.930 (tt), -0.168..-0.099 (ss_cold), -0.441..+0.559 (ff_hot), nine runs a corner (model) | model, RTL | - | met |
+| logic_bench | 0 failures | 0 of 54 + 7 checks failed (logic: tb/tupclk_counter_tb.sv around the model, tb/tupclk_counter_reset_tb.sv, Icarus) | RTL | - | met |
+| flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | - | met |
+| flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | - | met |
 | duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.89-50.34% (trim) | extracted | 49.88-50.38 | met |
 | pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 79.6 deg worst (ldo_ac, ff_hot, code 0) | extracted load | 82.7 | met |
 | pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | 84.4 | met |
-| startup_ends (project) | +-2% at codes 0, 63 | 0.029% worst (startup, ss_cold, code 63) | extracted | 0.034 | met |
+| startup_ends (project) | +-2% at codes 0, 63 | 0.097% worst (startup, ss_cold, code 63; 0.029% at 15 us and 100 ps) | extracted | 0.034 | met |
 | vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | -0.26/+0.20 | met |
-| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.020/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | missed at ff_hot (pending) |
+| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | missed at ff_hot (pending) |
 | itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | -1.92/+0.89, -3.41/+1.52, -1.15/+0.66 | missed (pending) |
 
 What the drawn core shows: each ring node carries 21-25 fF of extracted
@@ -92,17 +101,25 @@ wire against the 5-7 fF first estimated; with the node capacitor at 33/1
 (was 35/1) the extracted core runs where the schematic did (49.96 against
 49.93 MHz, core, tt), and every row of the whole IP moves by less than its
 margin: the drift after trim stays within +-1.7% at every corner (the
--40 C end worst), every corner trims (codes 16-49 of 0-63) with at least 9%
-of range left. The wire has no temperature term and takes the place of part
-of the capacitor whose term the co-design uses, so the project's score row
-now misses at ff_hot by 0.006 mV/K (docs/design-notes.md, "The drawn
-core"). Open: the score and tail-ratio rows, sigma(f) before trim (4.2%
-against the 2% aim), the LDO's supply rejection (stretch), CI's time (58
-minutes against the 30-minute aim); the plan's replica budget and the
-compensation cell's pins differ from shared/architecture.md
-(signoff/pending). The crossings (make crossings) and the convergence check
-(make conv) are recorded in docs/design-notes.md (schematic, before the
-drawing).
+85 C, 1.62 V point worst), every corner trims (codes 16-49 of 0-63) with at
+least 9% of range left. The wire has no temperature term and takes the
+place of part of the capacitor whose term the co-design uses, so the
+project's score row now misses at ff_hot by 0.006 mV/K (docs/design-notes.md,
+"The drawn core"). Open: the score and tail-ratio rows, sigma(f) before
+trim (4.2% against the 2% aim), the LDO's supply rejection (stretch; one
+attempt recorded), CI's time (38.0 minutes against the 30-minute aim); the
+plan's replica budget, the compensation cell's pins and the kit notes'
+resistor noise differ from shared/ (signoff/pending). The crossings (make
+crossings) and the convergence check (make conv) are recorded in
+docs/design-notes.md (schematic, before the drawing).
+
+Planted faults (signoff's faults check: each, patched into a copy, must
+fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the
+LDO's nulling resistor open: pm_ldo), m218_lvt.patch (M218 as
+nfet_01v8_lvt in schematic and layout alike: f_typ; it moves the model's
+fitted V_COMP law), counter_gate_off_by_one.patch (the gate timer loaded
+with N: logic_bench), in signoff/tupclk.toml, and load_gate_open.patch (a
+load unit's gate left undrawn: LVS), in signoff/tupclk_core.toml.
 
 ## Commands
 
@@ -132,14 +149,19 @@ extraction through `signoff extract`, reduced by
 scripts/reduce_extracted.tcl into the netlist that the benches simulate),
 `make layout-png` (docs/layout.png, KLayout),
 `make cosim` (the counter for ngspice's d_cosim), `make test` (tcltest
-only), `make blk DECK=benches/blk/NAME.sp CORNER=tt|ss_cold|ff_hot` (block
+only), `flow/run.sh` (the counter through the stock OpenROAD flow, which
+the flow bench runs; the flow's `make lvs` fails as installed and is left
+out), `make blk DECK=benches/blk/NAME.sp CORNER=tt|ss_cold|ff_hot` (block
 runs of the design-review records), `signoff sim signoff/tupclk.toml BENCH
 --corner tt` (one bench at one corner). Outside CI, with their results in
 docs/design-notes.md: `make score` (the ring/cell co-design score table),
 `make repmc` (the replica's and cell's mismatch), `make crossings` (each
 block's shortest bench at the crossing corners), `make conv` (the frequency
 against reltol and time step); `make comp-sch` re-writes the generated
-compensation cell from scripts/gen_comp.tcl.
+compensation cell from scripts/gen_comp.tcl. For the datasheet, outside CI:
+`make datasheet-plots` (docs/ds_*.png, each with its numbers, run and cost
+in docs/ds_*.txt) and `make jitter` (the period-jitter estimate from
+.noise, docs/ds_jitter.txt).
 
 ## Files
 
@@ -151,47 +173,54 @@ compensation cell from scripts/gen_comp.tcl.
 | benches/ | ngspice decks and Tcl command benches of the sign-off; benches/blk/ block runs |
 | meas/ | measurements in Tcl (crossings, frequency, duty, settling, averages) |
 | rtl/ | the counter (SystemVerilog) and its d_cosim wrapper |
-| tb/ | the counter's dead-clock and long-START bench (Icarus) |
+| model/ | the real-number model of the oscillator (SystemVerilog), its constants fitted by benches/model.tcl |
+| tb/ | Icarus benches: the counter's self-checking bench around the model, its reset test, the dead-clock and long-START bench, the model bench's top |
+| flow/ | the counter through the kit's stock OpenROAD flow: config.mk, constraint.sdc, run.sh, final_sta.tcl |
 | tests/ | tcltest suite (tests/all.tcl), cases/, fixtures/, faults/ (planted faults) |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
-| docs/ | design notes: each failure (cause, fix), the sweep rounds, the attempts at missed rows |
+| docs/ | datasheet.md with its plots (ds_*.png, ds_*.txt, layout.png); design notes: each failure (cause, fix), the sweep rounds, the attempts at missed rows |
 | doc/ | the design review (design_review.rst: every finding with its case, severity, fix and test) and the corner plan it read |
-| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch, and R201's unit table for the layout), reduce_extracted.tcl (the simulated netlist from the extraction), layout_png.py (the layout's picture) |
+| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch, and R201's unit table for the layout), reduce_extracted.tcl (the simulated netlist from the extraction), layout_png.py (the layout's picture), ds_plots.tcl and jitter.tcl (the datasheet's sweeps, plots and jitter estimate) |
 
 ## Cost of a frequency point
 
-A frequency point of the trim and tstep benches is the whole IP (the drawn
-core as its reduced extraction, every other leaf as schematic transistors)
-run 0.45 us from its operating point with a small .ic offset on one ring
-node, settled (V_CTRL's per-period means within 0.1 mV over the last
-0.25 us) and measured over that window, at 200 ps largest step with KLU, in
-one ngspice session per corner. In CI's run with the drawn core a point
-took 20.9 s of one core with eight runs at once (11.2 s in the last
-run before the drawing; the first circuit's 3.1-3.4 s on an idle machine).
-Alone on an idle machine the extracted core costs about 20 % more than its
-schematic (the core bench's deck: 74 against 62 s; the extraction keeps
-R201's 443 unit resistors one by one, against the schematic's 215
-elements); the rest is the runs sharing the machine. The single-run decks
-use 100 ps steps.
+A frequency point of the trim, tstep and model benches is the whole IP
+(the drawn core as its reduced extraction, every other leaf as schematic
+transistors) run 0.45 us from its operating point with a small .ic offset
+on one ring node, settled (V_CTRL's per-period means within 0.1 mV over the
+last 0.25 us) and measured over that window, at 200 ps largest step with
+KLU, in one ngspice session per corner. In CI's last run a point took
+16.9 s of one core on average (441 points of trim and tstep) with eight
+runs at once (20.9 s in the run before, 11.2 s before the drawing; the
+first circuit's 3.1-3.4 s on an idle machine). Alone on an idle machine the
+extracted core costs about 20 % more than its schematic (the core bench's
+deck: 74 against 62 s; the extraction keeps R201's 443 unit resistors one
+by one, against the schematic's 215 elements); the rest is the runs
+sharing the machine. The single-run decks use 200 ps steps except clk
+(100 ps).
 
 | bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI, eight at once) |
 |---|---|---|---|
 | clk | 3 | 1.2 us | about 80 s |
-| trim | 3 + 20 mismatch samples at tt | 16 points | about 5.4 min |
-| tstep | 3 | 64 points | about 22 min |
-| startup | 3 x 3 codes (32, 0, 63) | 15 us from a ramp | about 14.5 min |
-| tmode | 3 | 6.0 us | about 6.5 min |
-| cnt | 3 | 11.3 us with the counter in d_cosim | about 15 min |
-| vref_t | 3 | 3 x 10 us of the whole IP from a ramp | about 15 min |
-| itail | 3 | 3 x 3 us of the core | about 4 min |
-| score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 7.5 min |
+| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 min |
+| tstep | 3 | 64 points | about 18 min |
+| startup | 3 x 3 codes (32, 0, 63) | 10 us from a ramp | about 5.1 min |
+| tmode | 3 | 6.0 us | about 3.3 min |
+| cnt | 3 | 11.3 us with the counter in d_cosim | about 9.3 min |
+| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | about 5.3 min |
+| itail | 3 | 3 x 3 us of the core | about 3 min |
+| score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 min |
+| model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 min |
+| flow | 1 | the counter through ORFS, one thread | about 2.3 min |
+| logic | 1 | two Icarus benches | seconds |
 | ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
 | ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
 
 The whole `.ci/run` on a clean clone (set-up, build, layout and
-extraction, tests and both `signoff run`s) took 58.0 minutes of wall time
-on 8 cores with the drawn core and nothing else running (about 420 minutes
-of CPU, summed from each run's time; 65.5 minutes in a first run with a
-few other jobs beside it), against the 30-minute aim (signoff/pending,
-ci_time); 32-36 minutes before the core was drawn. On a 2-core machine
-expect about three and a half hours.
+extraction, tests and both `signoff run`s, the four planted faults
+included) took 38.0 minutes of wall time on 8 cores with nothing else
+running (about 270 minutes of CPU summed from each run's time; the tupclk
+sign-off's spec check took 35 of the 38 minutes, its longest single run a
+tstep corner at 18 minutes), against the 30-minute aim (signoff/pending,
+ci_time); 58.0 minutes before this round's cuts (design notes, CI). On a
+2-core machine expect about two and a half hours.

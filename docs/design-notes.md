@@ -533,14 +533,18 @@ circuit; it is not explained, and it is gone on the final layout.
   tupclk_core, so the extraction was simulated, but the ring level came
   along unused (seen in vref_t's deck of the first run with the drawn core).
   Fix: the include is gone; figures unchanged in the next run.
-- **Open in the score bench's bench mode:** the 30-period frequency count
+- **The score bench's bench mode counted before its settled window** (mended
+  since): the 30-period frequency count
   starts at 0.6 us from the operating point, while settling is judged on
   V_CTRL's means over 1.0-1.3 and 1.3-1.6 us, so the count begins before
   the window that shows the point settled (the clk bench's record says f is
   within 0.01 % of final 0.2 us from the operating point at tt; not shown
   at the other corners). A point below about 30 MHz would not fit 30
-  periods before 1.6 us and fails the bench (no figure is printed). Not
-  mended here: to be moved to a count inside the settled window.
+  periods before 1.6 us and fails the bench (no figure is printed). Fix:
+  20 periods from 1.0 us, inside the settled window (they end by 1.47 us at
+  43 MHz); V_ref through 0.1 Ohm, not 10 (2 mV low at the core's 0.2 mA).
+  Score figures in CI's run after the fix: tt -0.0049/-0.0389, ss_cold
+  +0.0193/-0.0262, ff_hot -0.0100/-0.0458 mV/K, within 0.001 of before.
 
 ### The score row on the extraction (missed at ff_hot)
 
@@ -656,6 +660,53 @@ faster stage. The row stays in signoff/pending with these figures.
   tt 1.8 V, ff_hot 1.62 V): tail V_SD at the crossing 120/103 mV (ss/-40,
   V_ref 1.30/1.27 V), 266/239 (tt), 407/376 (ff/85).
 
+## Datasheet sweeps (scripts/ds_plots.tcl, scripts/jitter.tcl)
+
+- **ImageMagick refused `-draw @file`:** its policy blocks `@*` paths. Fix:
+  the plots render with `magick mvg:FILE`.
+- **Curves came out with a chord across them:** `stroke-linejoin round`
+  makes ImageMagick 7.1.1-43 close a polyline from its last point to its
+  first. Fix: the default joins.
+- **The start-up plot stopped at 10 us:** benches/startup.sp was shortened
+  while the datasheet used it. Fix: the datasheet has its own deck,
+  benches/ds/startup.sp (the same circuit, 15 us at 100 ps).
+- **res_high_po is not noiseless here.** The kit notes say
+  its models set isnoisy=0; with this machine's ngspice 45 and kit the
+  head and body are plain r models, and .noise gives 4kTR (ratio 0.999,
+  benches/ds/res_noise.sp). Fix: scripts/jitter.tcl checks the kit on every
+  run and adds 4kTR by hand only where .noise has none, so nothing is
+  counted twice (signoff/pending, kit_notes_noise).
+- **The first kit check compared the divider with kTR x R** instead of
+  4kT R/2 and stopped the run (ratio 1.41). Fix: the right formula.
+- **Opening the ring at one stage inflated the bias path's noise:** the two
+  stages after the opening amplify it into the bias nets through their
+  gate-drain capacitance (5.6 ps from the ring's devices). Fix: the bias
+  path's run holds every stage at its crossing (0.18 ps).
+- **Stage flicker would have counted as jitter:** slow differential noise
+  moves the duty, not the period. Fix: the stage noise is weighted by
+  4 sin^2(pi f T0 / 2).
+
+- **Six bugs in the datasheet scripts, found by their tcltest cases**
+  (tests/ds.test, synthetic inputs): the axis ticks divided whole-number
+  ends as integers (0 5 failed, 0 15 got the wrong step; equal ends divided
+  by zero); the start-up times were taken at the first good period's middle,
+  not its start (1.833 and 2.500 us became 1.823 and 2.490 us on the stored
+  run); the trim summary named codes 0 and 63 even where those points had
+  failed; the raw-file reader accepted a garbled number, complex data, a
+  short file and points out of order; the noise integral returned 0 for a
+  spectrum of fewer than two points and took a misspelt filter name for
+  sinc^2; the noise sources' block split knew only m and r devices, so the
+  reference's well diodes counted under the bench. Fixes in the procs; the
+  plots were redrawn from the stored results (`tclsh scripts/ds_plots.tcl
+  -redraw`), the jitter figures do not move.
+- **meas::read_wrdata could return an old waveform:** it kept the last file
+  read, keyed by name, size and modification time in whole seconds, and a
+  session that rewrites its point file within a second at the same size
+  (ngspice's fixed-width lines) would get the old one back (found in a
+  review of the tests; no run shows it, since a point takes seconds). Fix:
+  the key holds the file's last 256 bytes too; tests/meas.test read-5
+  rewrites a file with its old time stamp and fails on the old code.
+
 ## CI (.ci/run)
 
 - **CI failed on the first PASS verdict.** The drawn core's sign-off ended
@@ -681,3 +732,27 @@ faster stage. The row stays in signoff/pending with these figures.
   OPEN lines match and PARTIAL, FAIL, ERROR or no verdict still fail. Seen by
   running .ci/run on a clean clone with CI=true, an empty HOME and no input,
   then reading its exit code.
+- **Cutting CI's time (this round).** Measured per run in the last CI:
+  startup 115 CPU-minutes (nine 15 us runs), trim 101 (23 sessions of 16
+  points), tstep 52, vref_t 38 (three 10 us whole-IP runs from a ramp at
+  1 ns tmax), cnt 35, score 22, tmode 15, itail 11. Changes, each with the
+  figure it leaves: (1) the trim bench's search brackets 50 MHz from a
+  predicted code (benches/lib/trimsearch.tcl, tcltest against the SAR on 81
+  curves) and reuses its own 27 C, 1.8 V run of the trimmed code: 11 points
+  against 16, the same code and figures (trim, tt: code 34, drift
+  -1.5508/+0.2277 %). (2) vref_t starts each temperature from its
+  operating point with the ring kicked, 4 us a temperature (windows 2-3
+  and 3-4 us): the same figures (tt: -0.256/+0.090 mV against
+  -0.257/+0.09). (3) startup simulates 10 us, not 15 (its final window is
+  the last 3 us and its settling check still voids a run that has not
+  settled), at 200 ps: at tt 0.0058 % at code 32 and 0.0254 % worst at
+  codes 0 and 63, against 0.014 and 0.0209 % before (15 us, 100 ps); in
+  CI's run the per-period errors scatter more at 200 ps (0.058 % worst at
+  ss_cold, 0.097 % at ss_cold code 63, against 0.021 and 0.029 % at 100 ps:
+  a period's ends fall on a coarser grid), still far inside +-2 %. (4) cnt and tmode at 200 ps largest step, as the sweep
+  benches (cnt, tt: -0.17 count against -0.18); the step alone saved only
+  about 15 % of cnt's time, since the ring's edges set the step. Result:
+  .ci/run on a clean clone took 38.0 minutes (about 270 CPU-minutes, the
+  model, logic and flow benches and two more faults included) against
+  58.0; still over the 30-minute aim (signoff/pending, ci_time).
+
