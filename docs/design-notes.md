@@ -568,6 +568,21 @@ moved the cell only +0.005/+0.009 mV/K. Still to try: less wire on the ring
 nodes (the remaining 11-16 fF of route), or a larger capacitor with a
 faster stage. The row stays in signoff/pending with these figures.
 
+Attempt 2 (made, not built): the node capacitor's width alone, on copies
+of the drawn core (schematic and layout alike, re-extracted; score bench,
+then clk). W 38: the ring's need moves less negative (tt: need
+-0.409/-0.340 against -0.444/-0.376 mV/K at W 33, V_CTRL at 50 MHz 0.765
+against 0.751 V) and the cell's slope at the higher code follows only part
+of it: tt -0.007/-0.049 mV/K, worse. W 29: tt -0.004/-0.032 mV/K, better
+by 0.007 on the hot span (V_CTRL at 50 MHz 0.739 V), but the ring at code
+32 runs at 54.56 MHz at tt (clk), past f_typ's 52.5 MHz; at ff_hot one
+point of the score bench's search gave fewer than 20 periods in its window
+and the run stopped with no figure. The width that keeps f_typ (near 33;
+about 2.5 % of f a micrometre) leaves about 0.002 mV/K a micrometre, short
+of the 0.006 that ff_hot needs, so the width alone cannot meet the row.
+Left: less wire on the ring nodes, or a larger capacitor with a faster
+stage (a change of the ring's currents).
+
 ## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
 
 - **d2s duty 47.0% at ff/85/1.98:** a plain five-transistor load left the
@@ -752,7 +767,8 @@ faster stage. The row stays in signoff/pending with these figures.
   a period's ends fall on a coarser grid), still far inside +-2 %. (4) cnt and tmode at 200 ps largest step, as the sweep
   benches (cnt, tt: -0.17 count against -0.18); the step alone saved only
   about 15 % of cnt's time, since the ring's edges set the step. Result:
-  .ci/run on a clean clone took 38.0 minutes (about 270 CPU-minutes, the
+  .ci/run on a clean clone took 38.0 minutes, and 34.3 in the next run
+  with the same figures (about 270 CPU-minutes, the
   model, logic and flow benches and two more faults included) against
   58.0; still over the 30-minute aim (signoff/pending, ci_time).
 
