@@ -93,7 +93,7 @@ specification's; rows not met stand in signoff/pending.
 | pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | 84.4 | met |
 | startup_ends (project) | +-2% at codes 0, 63 | 0.097% worst (startup, ss_cold, code 63; 0.029% at 15 us and 100 ps) | extracted | 0.034 | met |
 | vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | -0.26/+0.20 | met |
-| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | missed at ff_hot (pending) |
+| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | missed at ff_hot (pending; three attempts recorded, the node capacitor at W 31 meets it on a copy at a cost in f_typ's margin, not built) |
 | itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | -1.92/+0.89, -3.41/+1.52, -1.15/+0.66 | missed (pending) |
 
 What the drawn core shows: each ring node carries 21-25 fF of extracted

@@ -578,10 +578,24 @@ by 0.007 on the hot span (V_CTRL at 50 MHz 0.739 V), but the ring at code
 32 runs at 54.56 MHz at tt (clk), past f_typ's 52.5 MHz; at ff_hot one
 point of the score bench's search gave fewer than 20 periods in its window
 and the run stopped with no figure. The width that keeps f_typ (near 33;
-about 2.5 % of f a micrometre) leaves about 0.002 mV/K a micrometre, short
-of the 0.006 that ff_hot needs, so the width alone cannot meet the row.
+about 2.5 % of f a micrometre) seemed to leave about 0.002 mV/K a
+micrometre (tt's hot span), short of the 0.006 that ff_hot needs; attempt
+3 shows ff_hot moving faster than tt (0.009 mV/K for 2 um).
 Left: less wire on the ring nodes, or a larger capacitor with a faster
 stage (a change of the ring's currents).
+
+Attempt 3 (made on a copy, not built): W 31, between the two. Score bench
+on the re-extracted copy: -0.004/-0.035 mV/K (tt), +0.020/-0.025
+(ss_cold), -0.008/-0.037 (ff_hot): the row is met at every corner. The
+cost: the ring at code 32 runs at 51.90 MHz at tt (clk), 0.6 MHz (1.2 %)
+inside f_typ's 52.5 MHz against the plan's +-2 % extraction budget, and
+ff_hot trims near code 3 (the score bench's continuous code 3.3, against
+10 at W 33), so code 0 would reach only about 5 % below 50 MHz there
+(estimated from the 4.9 % shift in f; tstep not run). Not built in this
+round: it moves every frequency row, the trim codes, the model's constants
+and the datasheet's sweeps, so it needs the whole sign-off, the sweeps
+again and a look at those two margins first. The row stays in
+signoff/pending; W 31 is the candidate for the next change.
 
 ## Converter and test mux (xschem/tupclk_d2s.sch, tupclk_tmux.sch)
 
