@@ -135,8 +135,8 @@ R12 CI time rests on an unmeasured cost per point
   project (CI time). Fix: one session per bench per corner; measured cost
   table in README. Test: the CI run's own time. Result (first circuit):
   3.1-3.4 s a point; .ci/run 14.9 min on 8 cores. With the drawn core and
-  every bench built: 16.9 s a point with eight runs at once, .ci/run 34-38
-  min on 8 cores against the 30-minute aim. Status: open (README's cost
+  every bench built: 16.9 s a point with eight runs at once, .ci/run 29.4-32.2
+  min on 8 cores on an idle machine against the 30-minute aim. Status: open (README's cost
   table; signoff/pending, ci_time).
 
 Review cases of the first circuit

@@ -781,8 +781,9 @@ signoff/pending; W 31 is the candidate for the next change.
   a period's ends fall on a coarser grid), still far inside +-2 %. (4) cnt and tmode at 200 ps largest step, as the sweep
   benches (cnt, tt: -0.17 count against -0.18); the step alone saved only
   about 15 % of cnt's time, since the ring's edges set the step. Result:
-  .ci/run on a clean clone took 38.0 minutes, and 34.3 in the next run
-  with the same figures (about 270 CPU-minutes, the
-  model, logic and flow benches and two more faults included) against
-  58.0; still over the 30-minute aim (signoff/pending, ci_time).
+  .ci/run on clean clones took 29.4 and 32.2 minutes with nothing else on
+  the machine, 34.3 and 38.0 with other work beside it, all with the same
+  figures (about 270 CPU-minutes, the model, logic and flow benches and
+  two more faults included), against 58.0: at the edge of the 30-minute
+  aim (signoff/pending, ci_time).
 
