@@ -5,7 +5,9 @@ tupclk startup: whole IP from a 1 us supply ramp, no kick, no .ic
 * (per-period means of V_CTRL within 0.1 mV of the last there, or no
 * figure) and prints the error of every period from 5 us on. Largest step
 * 200 ps: a frequency 0.04 % below a 100 ps run (the sweep benches' record),
-* the same in every period, so the errors against final do not move.
+* alike in every period and in the final; a period's ends fall on a coarser
+* grid, so the per-period errors scatter more (CI's run: 0.058 % worst at
+* ss_cold, 0.097 % at ss_cold code 63, against 0.021 and 0.029 % at 100 ps).
 .options klu
 .param code=32 s1=0 s0=0
 vsup vdd_src 0 pwl(0 0 1u {vdd})
