@@ -1,13 +1,14 @@
 # tupclk: build, simulate and test. `make help` lists the targets.
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# The kit comes from the environment (PDK_ROOT holds sky130A).
+PDK_ROOT ?= $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
 .PHONY: help setup netlist all clean run test check signoff
 help:
-	@echo "make run       set up, build, and run the whole IP at tt (frequency, duty, current)"
+	@echo "make run       set up, build, and run the whole IP at tt, code 32 untrimmed (frequency, duty, current)"
 	@echo "make check     set up, build, run the tests and the whole sign-off (what CI runs)"
 	@echo "make test      the project's own tcltest suite"
 	@echo "make netlist   xschem leaves to build/xschem/*.spice"
@@ -20,16 +21,18 @@ help:
 	@echo "make conv      the frequency against reltol and time step (outside CI)"
 	@echo "make comp-sch  re-write the generated compensation cell schematic"
 	@echo "make layout    draw the core in Magic (build/layout/tupclk_core.gds)"
-	@echo "make layout-png  the layout's picture for the docs (docs/layout.png)"
-	@echo "make datasheet-plots  the datasheet's plots docs/ds_*.png and their tables (outside CI)"
-	@echo "make jitter    the period-jitter estimate from .noise, docs/ds_jitter.txt (outside CI)"
+	@echo "make layout-png  the layout's picture for the docs (doc/layout.png)"
+	@echo "make datasheet-plots  the datasheet's plots doc/ds_*.png and their tables (outside CI)"
+	@echo "make jitter    the period-jitter estimate from .noise, doc/ds_jitter.txt (outside CI)"
+	@echo "make ripple-sweep  frequency against supply ripple 0.1-10 MHz at tt, doc/ds_ripple.* (outside CI)"
 
 all: netlist loop cosim core-netlist layout extract
 
 setup:
 	bash scripts/setup.sh
 
-# The main job: the whole IP at the typical corner, schematic netlists.
+# The main job: the whole IP at tt with the default code 32 (untrimmed), the
+# core as its extraction.
 run: setup all
 	signoff sim signoff/tupclk.toml clk --corner tt
 
@@ -90,7 +93,7 @@ blk: netlist
 	    if [ $$rc -ne 0 ] || grep -qiE '^(error|fatal)|timestep too small|simulation\(s\) aborted' $(BLKDIR)/run.log; then \
 	    echo "block run failed: $(BLKDIR)/run.log"; exit 1; fi
 
-# Sweeps and records outside CI (results recorded in docs/design-notes.md):
+# Sweeps and records outside CI (results recorded in doc/design-notes.md):
 #   make crossings   each block's shortest bench at the crossing corners
 #   make conv        the whole-IP frequency point against reltol and step
 #   make score       the ring/cell co-design score table of the product core
@@ -138,7 +141,7 @@ build/loop/tupclk_ldo_lg.spice: build/xschem/tupclk_ldo.spice
 # The drawn core: layout/tupclk_core.tcl in Magic, batch, with the kit's own
 # device generators; GDS only (no .mag files), in build/layout/. The R201
 # unit table it reads is written by scripts/gen_comp.tcl (generated, committed).
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl)
 .PHONY: layout layout-png
 layout: build/layout/tupclk_core.gds
@@ -162,14 +165,19 @@ build/layout/tupclk_core.sim.spice: build/layout/tupclk_core.gds build/core/tupc
 
 # The layout's picture (committed): KLayout with the kit's layer colours.
 layout-png: build/layout/tupclk_core.gds
-	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $< docs/layout.png
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $< doc/layout.png
 
 # The datasheet's plots and the period-jitter estimate (outside CI): the
 # whole IP with the core's extraction at the locked corners, at most two
-# ngspice sessions at once; docs/ds_NAME.png and docs/ds_NAME.txt (the
+# ngspice sessions at once; doc/ds_NAME.png and doc/ds_NAME.txt (the
 # numbers, what made them, the date and the cost).
-.PHONY: datasheet-plots jitter
+.PHONY: datasheet-plots jitter ripple-sweep
 datasheet-plots: netlist build/layout/tupclk_core.sim.spice
 	tclsh scripts/ds_plots.tcl
 jitter: netlist build/layout/tupclk_core.sim.spice
 	tclsh scripts/jitter.tcl
+
+# Supply ripple of 20 mV pp from 0.1 to 10 MHz at tt, two sessions
+# (doc/ds_ripple.png and doc/ds_ripple.txt; about 20 minutes).
+ripple-sweep: netlist build/layout/tupclk_core.sim.spice
+	tclsh scripts/ripple_sweep.tcl

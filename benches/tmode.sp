@@ -4,9 +4,10 @@ tupclk tmode: test modes on the whole IP: observe V_ref, observe V_COMP, force
 * along 01 - 00 - 10 - 11 (the datasheet's order), pins through 1 kOhm with
 * 1 ns edges. Tester on ATEST: pad 2 pF, meter 100 MOhm || 20 pF, forcing
 * source behind 1 kOhm on a tester switch. Pad pre-charge: in mode 00 the
-* source, at the datasheet's nominal V_COMP (0.90 V), charges the pad and is
-* taken off before mode 10, so that the pad (held at V_ref from mode 01)
-* does not dump its charge into V_COMP. Force sequence: V_COMP is read with
+* source, at 0.75 V (the middle of the V_COMP that mode 10 reads, 0.71-0.80 V
+* over the corners), charges the pad and is taken off before mode 10, so
+* that the pad (held at V_ref from mode 01) does not dump its charge into
+* V_COMP. Force sequence: V_COMP is read with
 * the meter in mode 10, the source is set to the reading (the run stops at
 * 4.6 us, the source takes the measured value) and connected at 4.65 us
 * while still in mode 10; mode 11 follows at 4.8 us.
@@ -45,7 +46,7 @@ rs0 ts0s ts0 1k
 cpad atest 0 2p
 rmeter atest 0 100meg
 cmeter atest 0 20p
-vf vfs 0 0.9
+vf vfs 0 0.75
 rf vfs vfr 1k
 .model tsw sw vt=0.5 vh=0.1 ron=1 roff=1e13
 vfc fc 0 pwl(0 0 900n 0 901n 1 1750n 1 1751n 0 4650n 0 4651n 1)

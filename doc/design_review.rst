@@ -224,7 +224,7 @@ R18 The symmetric-load stage does not settle
   needed slope against the cell's slope at each corner's trimmed code.
   Test: project row score (bench score: the ring's need and the real
   cell's slope at the corner's trimmed code), and the sweep rounds of
-  docs/design-notes.md. Result: +0.016/-0.006 (tt), +0.026/-0.005
+  doc/design-notes.md. Result: +0.016/-0.006 (tt), +0.026/-0.005
   (ss_cold), +0.018/-0.008 mV/K (ff_hot) against +-0.04. Status: closed
   for the schematic.
 
@@ -346,7 +346,7 @@ R26 A curvature term in VBG must cancel process, not only temperature
   ratio of like devices, kept in the output leg behind the cascode (not in
   the MN1/MN2/R1 loop: no second state). Built: deeper weak inversion,
   part of R1 in res_generic_nd, correction device MX on the cascode tap
-  (docs/design-notes.md, Reference). Test: project row vref_t at every
+  (doc/design-notes.md, Reference). Test: project row vref_t at every
   corner. Result: within 0.36 mV of 27 C at -40 and 85 C. Status: closed
   for the schematic; the two resistor kinds' tracking is a stated risk.
 
@@ -378,7 +378,7 @@ After the drawing
 
 No review round read the layout; these are the findings above whose
 figures moved when the core was drawn and its extraction replaced the
-estimated wire loads (docs/design-notes.md, "The drawn core"). Figures
+estimated wire loads (doc/design-notes.md, "The drawn core"). Figures
 name their run; "extracted" is the reduced Magic extraction that the
 benches simulate.
 

@@ -5,7 +5,8 @@ package provide tupclk::meas 0.1
 
 namespace eval ::meas {
     namespace export read_wrdata crossings periods duty freq_mhz \
-        settled_after worst_dev deviation_pct count_expected
+        settled_after worst_dev deviation_pct count_expected \
+        period_dev_pct extremes
 }
 
 # read_wrdata FILE ?COLUMN?: two lists {times values} from a wrdata file;
@@ -183,6 +184,41 @@ proc ::meas::worst_dev {values ref} {
         if {abs($v - $ref) > abs($worst - $ref)} {set worst $v}
     }
     return $worst
+}
+
+# period_dev_pct TIMES VALUES LEVEL FREF FROM ?TO?: the frequency of every
+# whole cycle (rising edge to rising edge, both between FROM and TO) against
+# FREF in MHz, in percent; a short period reads positive.
+proc ::meas::period_dev_pct {times values level fref from {to 1e99}} {
+    if {![string is double -strict $fref] || !($fref > 0)} {
+        error "meas: period deviation needs a positive reference frequency, not $fref"
+    }
+    set rises {}
+    foreach t [crossings $times $values $level rise $from] {
+        if {$t <= $to} {lappend rises $t}
+    }
+    if {[llength $rises] < 2} {
+        error "meas: fewer than two rising edges between $from and $to"
+    }
+    set out {}
+    foreach a [lrange $rises 0 end-1] b [lrange $rises 1 end] {
+        lappend out [expr {100.0 * (1e-6 / ($b - $a) - $fref) / $fref}]
+    }
+    return $out
+}
+
+# extremes VALUES: {lowest highest} of VALUES.
+proc ::meas::extremes {values} {
+    if {![llength $values]} {
+        error "meas: no values to pick extremes from"
+    }
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "meas: extremes of a non-number ($v)"
+        }
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
 }
 
 # count_expected F_HZ GATE_CYCLES TCLK_HZ: the counter's expected code.

@@ -1,8 +1,8 @@
 # ds_plots.tcl: the datasheet's plots (make datasheet-plots; outside CI).
 #   tclsh scripts/ds_plots.tcl ?-jobs N? ?-only JOB,JOB? ?-redraw?
 # Runs the sweeps below as separate jobs, N ngspice sessions at once
-# (default 2, one thread each), then draws docs/ds_NAME.png (ImageMagick, an
-# MVG file written here) and writes each plot's numbers to docs/ds_NAME.txt.
+# (default 2, one thread each), then draws doc/ds_NAME.png (ImageMagick, an
+# MVG file written here) and writes each plot's numbers to doc/ds_NAME.txt.
 # -redraw draws from the results of the last run (build/ds/JOB/result.tcl).
 #
 # Every point is the whole IP (bmref, ldo, tmux, d2s as schematics with
@@ -24,7 +24,7 @@
 #   startup_tt (plot startup): benches/ds/startup.sp, the circuit of the
 #       sign-off's start-up bench (1 us supply ramp from 0 V, no kick, uic)
 #       run to 15 us at 100 ps, at tt, code 32.
-# docs/layout.png is `make layout-png`'s and is not touched here.
+# doc/layout.png is `make layout-png`'s and is not touched here.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches ds lib.tcl]
@@ -511,7 +511,7 @@ proc ::plot::render {png panels mvgfile} {
 # the plots and their tables
 # ======================================================================
 proc ::dsp::table_head {name what made cost} {
-    set text "# docs/ds_$name.txt: $what (plot docs/ds_$name.png)\n"
+    set text "# doc/ds_$name.txt: $what (plot doc/ds_$name.png)\n"
     foreach line $made {append text "# $line\n"}
     append text "# cost: $cost\n"
     return $text
@@ -625,16 +625,16 @@ proc ::dsp::plot_drift {} {
         y2r [list $y2min $y2max] y2label "uncompensated: deviation (%)" \
         series $series legend $legend legend_at out \
         hlines {{0 "#888888" ""}}]
-    plot::render [ds::path docs/ds_drift.png] [list [list {58 30 378 345} $spec]] [ds::path build/ds/ds_drift.mvg]
+    plot::render [ds::path doc/ds_drift.png] [list [list {58 30 378 345} $spec]] [ds::path build/ds/ds_drift.mvg]
     set cost [cpu_min {*}[dict values $rs]]
     set text [table_head drift "frequency against temperature after trim, each corner trimmed at 27 C, 1.8 V (SAR; the code benches/trim.tcl finds), in % of that trimmed frequency" \
         [made_lines [dict get $rs tt] "one ngspice session per corner (jobs corner_tt, corner_ss_cold, corner_ff_hot: benches/lib/ipsweep.tcl points in benches/ip_fixture.spice, 0.45 us from the operating point at 200 ps, V_CTRL settled within 0.1 mV, mean f over the last 0.25 us); uncompensated: TSEL 11 with ATEST driven through 1 kOhm at V_COMP(27 C)"] \
-        "[cpu_min {*}[dict values $rs]] for the three corner sessions (trim, these points and the supply points of docs/ds_supply.txt)"]
+        "[cpu_min {*}[dict values $rs]] for the three corner sessions (trim, these points and the supply points of doc/ds_supply.txt)"]
     foreach s $summary {append text "# $s\n"}
     if {[llength $fails]} {append text "# FAILED points: [join $fails {; }]\n"}
     append text "# corner  T(C) VDD(V) code mode   f(MHz)     dev(%)  V_CTRL(V)\n"
     append text [join $rows \n] \n
-    ds::write [ds::path docs/ds_drift.txt] $text
+    ds::write [ds::path doc/ds_drift.txt] $text
     return [list $summary $fails]
 }
 
@@ -692,15 +692,15 @@ proc ::dsp::plot_supply {} {
         xr {1.62 1.98} xticks {1.62 1.68 1.74 1.80 1.86 1.92 1.98} \
         yr [list [expr {$ymin - $pad}] [expr {$ymax + $pad}]] series $series legend $legend legend_at se \
         hlines {{0 "#888888" ""}}]
-    plot::render [ds::path docs/ds_supply.png] [list [list {80 30 620 345} $spec]] [ds::path build/ds/ds_supply.mvg]
+    plot::render [ds::path doc/ds_supply.png] [list [list {80 30 620 345} $spec]] [ds::path build/ds/ds_supply.mvg]
     set text [table_head supply "frequency against supply at 27 C at each corner's trimmed code, in % of the trimmed 27 C, 1.8 V frequency" \
-        [made_lines [dict get $rs tt] "the corner sessions of docs/ds_drift.txt (jobs corner_*), the same points"] \
-        "within the [cpu_min {*}[dict values $rs]] of the corner sessions (docs/ds_drift.txt): 4 of about 30 points a corner"]
+        [made_lines [dict get $rs tt] "the corner sessions of doc/ds_drift.txt (jobs corner_*), the same points"] \
+        "within the [cpu_min {*}[dict values $rs]] of the corner sessions (doc/ds_drift.txt): 4 of about 30 points a corner"]
     foreach s $summary {append text "# $s\n"}
     if {[llength $fails]} {append text "# FAILED points: [join $fails {; }]\n"}
     append text "# corner  VDD(V) code  f(MHz)     dev(%)   V_ref(V) V_CTRL(V)\n"
     append text [join $rows \n] \n
-    ds::write [ds::path docs/ds_supply.txt] $text
+    ds::write [ds::path doc/ds_supply.txt] $text
     return [list $summary $fails]
 }
 
@@ -756,7 +756,7 @@ proc ::dsp::plot_trim {} {
         xlabel "trim code" ylabel "frequency (MHz)" xr {0 63} xticks {0 8 16 24 32 40 48 56 64} \
         yr [list [expr {floor($fmin) - 1}] [expr {ceil($fmax) + 1}]] series $series legend $legend legend_at nw \
         hbands [list [list 49.5 50.5 "#e8e8e8"]] hlines {{50 "#888888" "4 3"}}]
-    plot::render [ds::path docs/ds_trim.png] [list [list {70 30 620 345} $spec]] [ds::path build/ds/ds_trim.mvg]
+    plot::render [ds::path doc/ds_trim.png] [list [list {70 30 620 345} $spec]] [ds::path build/ds/ds_trim.mvg]
     set text [table_head trim "frequency against trim code at 27 C, 1.8 V: every code at tt, every eighth code and 63 at the ss and ff processes (shaded: 50 MHz +-1%)" \
         [made_lines $lo "jobs codes_tt_lo, codes_tt_hi (two sessions in parallel), codes_ss, codes_ff: benches/lib/ipsweep.tcl points as the tstep bench's"] \
         "[cpu_min {*}$res] (82 points)"]
@@ -764,7 +764,7 @@ proc ::dsp::plot_trim {} {
     if {[llength $fails]} {append text "# FAILED points: [join $fails {; }]\n"}
     append text "# corner code f(MHz)\n"
     append text [join $rows \n] \n
-    ds::write [ds::path docs/ds_trim.txt] $text
+    ds::write [ds::path doc/ds_trim.txt] $text
     return [list $summary $fails]
 }
 
@@ -813,7 +813,7 @@ proc ::dsp::plot_startup {} {
         hbands [list [list [expr {0.98 * $final}] [expr {1.02 * $final}] "#d8ecd8"]] \
         series [list [dict create pts $fp color "#1e8449" width 1.2 marker 0]] \
         legend [list [list [format "final %.3f MHz, band +-2%%" $final] "#1e8449" "" 1.2 ""]] legend_at se]
-    plot::render [ds::path docs/ds_startup.png] [list [list {70 28 620 178} $top] [list {70 205 620 355} $bot]] \
+    plot::render [ds::path doc/ds_startup.png] [list [list {70 28 620 178} $top] [list {70 205 620 355} $bot]] \
         [ds::path build/ds/ds_startup.mvg]
     foreach v {t2 t2p} {
         set $v [expr {[set $v] eq "" ? "never" : [format "%.3f us" [expr {[set $v] * 1e6}]]}]
@@ -835,7 +835,7 @@ proc ::dsp::plot_startup {} {
         if {$k >= 0} {set f [format %.3f [lindex $per [expr {2 * $k + 1}]]]}
         append text [format "%6.2f  %.4f  %.4f  %s\n" [expr {$t * 1e6}] $a $b $f]
     }
-    ds::write [ds::path docs/ds_startup.txt] $text
+    ds::write [ds::path doc/ds_startup.txt] $text
     return [list $summary {}]
 }
 
@@ -888,7 +888,7 @@ proc ::dsp::main {argv} {
             continue
         }
         lassign $out summary fails
-        puts "docs/ds_$plot.png:"
+        puts "doc/ds_$plot.png:"
         foreach s $summary {puts "  $s"}
         if {[llength $fails]} {
             puts "  FAILED points: [join $fails {; }]"

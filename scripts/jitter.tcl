@@ -678,7 +678,7 @@ proc ::jit::main {argv} {
     foreach g {R201 ldo_divider} {
         dict set nv $g [expr {[dict exists $groups $g] ? sqrt([var [list $bfreqs [dict get $groups $g] sinc2 $fb] $T0]) * 1e12 : 0.0}]
     }
-    set text "# docs/ds_jitter.txt: period jitter of CLK_OUT, an ESTIMATE from .noise (not a measured or transient-noise figure)\n"
+    set text "# doc/ds_jitter.txt: period jitter of CLK_OUT, an ESTIMATE from .noise (not a measured or transient-noise figure)\n"
     append text "# made by: scripts/jitter.tcl (make jitter), decks benches/ds/jit_ip.spice, jit_tail.sp, res_noise.sp\n"
     append text "# corner: tt, 27 C, 1.8 V, trim code $code ($codesrc)\n"
     append text "# netlist: [ds::core_id], reduced, rewired into build/ds/jitter/core_jit.spice (the ring's bias nets split by 0 V sources, its stages' input gates and inner nodes brought out; nothing else changed); bmref, ldo, tmux, d2s schematic with the estimated wire loads; models scripts/kit_header.tcl tt, reltol 1e-4\n"
@@ -712,7 +712,7 @@ proc ::jit::main {argv} {
         append text [format "%-52s %8.3f  %6.2f %%\n" $name [expr {sqrt($v) * 1e12}] [expr {100.0 * $v / $total}]]
     }
     append text [format "%-52s %8.3f  (%.0f ppm of the period)\n" "TOTAL period jitter, rms (ESTIMATE)" [expr {$jit * 1e12}] [expr {$jit / $T0 * 1e6}]]
-    ds::write [ds::path docs/ds_jitter.txt] $text
+    ds::write [ds::path doc/ds_jitter.txt] $text
     puts $text
     puts [format "jitter: %.1f minutes of wall time" [expr {([clock seconds] - $t0) / 60.0}]]
     return 0

@@ -1,4 +1,4 @@
-"""layout_png.py: the drawn core's picture for the docs (docs/layout.png).
+"""layout_png.py: the drawn core's picture for the docs (doc/layout.png).
 
     $PYTHON_EXE scripts/layout_png.py GDS PNG [WIDTH_PX]
 
@@ -15,8 +15,9 @@ import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                   "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+if "PDK_ROOT" not in os.environ:
+    sys.exit("layout_png: PDK_ROOT is not set")
+lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 ly = db.Layout()
 ly.read(gds)
 top = ly.top_cell().bbox()

@@ -20,12 +20,15 @@ fi
 for tool in ngspice xschem magic netgen iverilog vvp verilator signoff tclsh; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
-: "${PDK_ROOT:=/opt/pdk}"
+[ -n "${PDK_ROOT:-}" ] || { echo "setup: PDK_ROOT is not set (the folder that holds sky130A)" >&2; exit 1; }
 [ -d "$PDK_ROOT/sky130A/libs.tech/combined" ] || { echo "setup: no sky130A kit under $PDK_ROOT" >&2; exit 1; }
 [ -f "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ] || { echo "setup: the kit has no Magic set-up" >&2; exit 1; }
-[ -f /usr/local/share/ngspice/scripts/vlnggen ] || { echo "setup: ngspice has no vlnggen script" >&2; exit 1; }
+# vlnggen sits in the share folder of the ngspice found on PATH
+vlnggen="$(dirname "$(command -v ngspice)")/../share/ngspice/scripts/vlnggen"
+[ -f "$vlnggen" ] || { echo "setup: ngspice has no vlnggen script" >&2; exit 1; }
 echo 'package require tcltest; package require struct::list' | tclsh >/dev/null \
     || { echo "setup: tcltest or tcllib missing" >&2; exit 1; }
 # xschem needs ~/.xschem, or some runs write no netlist.
-mkdir -p "${HOME:-/root}/.xschem"
+[ -n "${HOME:-}" ] || { echo "setup: HOME is not set" >&2; exit 1; }
+mkdir -p "$HOME/.xschem"
 echo "setup: done"

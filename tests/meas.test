@@ -164,4 +164,64 @@ test duty-3 {an unequal pair of cycles in both orders} -body {
     list [lmap x $a {format %.1f $x}] [lmap x $b {format %.1f $x}]
 } -result {{75.0 25.0} {25.0 75.0}}
 
+# A clock whose periods are given one by one: 50 % duty, high first, sampled
+# every DT (its first rising edge ends the first period).
+proc periodwave {file periods dt} {
+    set fh [open $file w]
+    set t0 0.0
+    set n 0
+    foreach p $periods {
+        for {set x 0.0} {$x < $p - 0.5 * $dt} {set x [expr {$x + $dt}]} {
+            set v [expr {$x < 0.5 * $p ? 1.8 : 0.0}]
+            puts $fh [format "%.9e %.6e" [expr {$t0 + $x}] $v]
+        }
+        set t0 [expr {$t0 + $p}]
+    }
+    puts $fh [format "%.9e %.6e" $t0 1.8]
+    close $fh
+}
+set fm [file join $dir fm.txt]
+periodwave $fm {20e-9 20e-9 19.8e-9 20.2e-9 20e-9 20e-9} 1e-12
+lassign [meas::read_wrdata $fm] TF VF
+
+test pdev-1 {a 19.8 ns period reads +1.01 %, a 20.2 ns one -0.99 % against 50 MHz} -body {
+    lmap x [meas::period_dev_pct $TF $VF 0.9 50.0 0] {format %.3f [expr {round($x * 1000) / 1000.0}]}
+} -result {0.000 1.010 -0.990 0.000 0.000}
+
+test pdev-2 {only periods with both edges inside FROM..TO are judged} -body {
+    lmap x [meas::period_dev_pct $TF $VF 0.9 50.0 30e-9 80e-9] {format %.3f $x}
+} -result {1.010 -0.990}
+
+test pdev-3 {against a 25 MHz reference the same clock reads +100 %} -body {
+    format %.1f [lindex [meas::period_dev_pct $TF $VF 0.9 25.0 0] 0]
+} -result 100.0
+
+test pdev-4 {a missing or zero reference fails} -body {
+    list [catch {meas::period_dev_pct $TF $VF 0.9 0 0}] [catch {meas::period_dev_pct $TF $VF 0.9 abc 0}]
+} -result {1 1}
+
+test pdev-5 {a flat line has no periods} -body {
+    meas::period_dev_pct {0 1 2 3} {0 0 0 0} 0.9 50 0
+} -returnCodes error -match glob -result {*fewer than two rising*}
+
+test ext-1 {extremes, one order} -body {
+    meas::extremes {0.2 -0.61 0.67 0.1}
+} -result {-0.61 0.67}
+
+test ext-2 {extremes, the other order} -body {
+    meas::extremes {0.67 0.1 -0.61 0.2}
+} -result {-0.61 0.67}
+
+test ext-3 {values of one sign keep their own extremes} -body {
+    meas::extremes {0.3 0.5 0.4}
+} -result {0.3 0.5}
+
+test ext-4 {no values fails} -body {
+    meas::extremes {}
+} -returnCodes error -match glob -result {*no values*}
+
+test ext-5 {a garbled value fails} -body {
+    meas::extremes {0.1 x 0.2}
+} -returnCodes error -match glob -result {*non-number*}
+
 cleanupTests

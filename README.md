@@ -1,15 +1,14 @@
 # tupclk
 
-tupclk is a 50 MHz crystal-less clock generator IP for a wearable
-patient-monitor SoC on SKY130 (sky130A, 1.8 V devices), supply 1.62-1.98 V,
--40 to 85 C. A three-stage differential ring runs from a 1.30 V LDO; its load
-bias follows V_COMP = V_ref - I_CO*R201, set by one nfet_01v8 (M218) against a
-6-bit-trimmed res_high_po (R201), whose temperature coefficient is chosen to
-cancel the ring's drift. A test mux lets the production tester observe V_ref
-and V_COMP or force the ring's bias, and a SystemVerilog counter counts the
-clock over 16 or 1024 cycles of the tester's 10 MHz clock. The technique is
-that of "A 50-MHz Clock Generator with Voltage and Temperature Compensation
-Using Low Dropout Regulator" (C.-C. Wang et al.), section II.B.
+tupclk is a 50 MHz clock generator for a wearable patient-monitor SoC on
+SKY130 (sky130A, 1.8 V devices). It needs no crystal and runs from one
+supply of 1.62-1.98 V over -40 to 85 C. A three-stage differential ring
+runs from a 1.30 V LDO, and its load bias follows V_COMP = V_ref -
+I_CO*R201, set by one nfet_01v8 (M218) against a 6-bit-trimmed res_high_po
+(R201) whose temperature coefficient cancels the ring's drift. A test mux
+lets the production tester observe V_ref and V_COMP or force the ring's
+bias, and a SystemVerilog counter counts the clock over 16 or 1024 cycles
+of the tester's 10 MHz clock.
 
 ```
 VDD ─► bmref ─VBG─► ldo ─V_ref 1.30 V─┬──────────────┬───────────────┐
@@ -20,24 +19,48 @@ VDD ─► bmref ─VBG─► ldo ─V_ref 1.30 V─┬────────�
 VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DONE
 ```
 
-Status: the whole circuit works at transistor level at every locked corner,
-with the oscillator core (compensation cell, replica bias, ring) drawn in
-Magic from the kit's own generators (layout/; DRC zero in KLayout's deck and
-Magic's full rules, LVS match) and simulated as its extraction; the
-reference, LDO, converter and test mux are schematic with estimated wire
-loads. Frequency, trim, trim steps and drift after trim are met at tt,
-ss_cold and ff_hot. The real-number model (model/tupclk_model.sv) takes its
-law from block runs at each corner and agrees with the transistors; the
-counter has its self-checking bench and reset test and goes through the
-kit's stock OpenROAD flow with positive slack and no violation; four
-planted faults (two in circuits, one in the layout, one in the logic) are
-each caught. The datasheet is docs/datasheet.md. Open (signoff/pending):
-the project's score row at ff_hot on the extraction and its tail-ratio row
-(itail), sigma(f) before trim against its 2 % aim, the LDO's supply
-rejection (stretch), CI's time against its 30-minute aim. This is not a
-signed-off release.
+| figure (row) | limit | worst figure | bench, corner | netlist |
+|---|---|---|---|---|
+| frequency at code 32 (f_typ) | 47.5-52.5 MHz | 49.49 MHz | clk, tt | extracted |
+| error after trim (trim) | +-1 % | +0.23 % (code 34) | trim, tt | extracted |
+| trim step (trim_step) | 0.5-0.8 % | 0.597-0.683 % | tstep, all | extracted |
+| drift after trim (drift) | +-5 % | -1.62 % (85 C, 1.62 V) | trim, ff_hot | extracted |
+| drift, 20 samples (drift_mc, stretch) | +-3 % | -2.15 % | trim, tt | extracted |
+| start-up from 5 us (startup) | +-2 % | 0.058 % | startup, ss_cold | extracted |
+| duty (duty) | 45-55 % | 50.39 % | clk, ff_hot | extracted |
+| supply current (idd) | <= 0.8 mA | 0.301 mA | clk, tt | extracted |
+| LDO phase margin (pm_ldo) | >= 45 deg | 83.0 deg | ldo_ac, ff_hot | extracted load |
+| counter code (count16) | +-1 count | -0.19 | cnt, ff_hot | extracted |
+| 1 MHz supply ripple (ripple) | +-0.5 % | RIPPLE_WORST | ripple, RIPPLE_CORNER | extracted |
+| LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 1.5 dB, missed | ldo_psrr, ss_cold | extracted load |
 
-![The drawn core](docs/layout.png)
+"Extracted" means the drawn core (compensation cell, replica, ring) as its
+extraction, with the reference, LDO, converter and test mux as schematics
+with estimated wire loads. The core is always simulated as its extraction.
+signoff's own table calls such a row "met on the schematic" because some
+of its cells are schematics. Every row of the specification is met; the
+project's rows score, itail and ripple are not (signoff/pending).
+
+    make run      # the whole IP at tt and code 32, untrimmed: frequency, duty, current
+    make check    # what CI runs: the tcltest suite, then the whole sign-off
+
+## Status
+
+The whole circuit works at transistor level at every locked corner. The
+oscillator core (compensation cell, replica bias, ring) is drawn in Magic
+from the kit's own generators (layout/; DRC zero in KLayout's deck and
+Magic's full rules, LVS match) and simulated as its extraction. The
+real-number model (model/tupclk_model.sv) takes its law from block runs at
+each corner and agrees with the transistors. The counter has its
+self-checking bench and reset test and goes through the kit's stock
+OpenROAD flow with positive slack and no violation, and four planted
+faults (two in circuits, one in the layout, one in the logic) are each
+caught. The datasheet is doc/datasheet.md. Open (signoff/pending): the
+project's score row at ff_hot and its tail-ratio row (itail), the supply
+ripple row (ripple), sigma(f) before trim against its 2 % aim, the LDO's
+supply rejection (stretch) and CI's time. This is not a signed-off release.
+
+![The drawn core](doc/layout.png)
 
 The drawn core, 374 x 244 um (`make layout-png`): the trim ladder R201 (one
 array of 720 unit res_high_po, dummies at every row's ends and a dummy row
@@ -52,66 +75,50 @@ Figures of the whole sign-off run in CI's `.ci/run` on a clean clone of
 this design (`signoff run signoff/tupclk_core.toml` and `signoff run
 signoff/tupclk.toml`), worst over the corners tt (27 C, 1.8 V), ss_cold
 (ss, -40 C, 1.62 V, resistors and caps high) and ff_hot (ff, 85 C, 1.98 V,
-resistors and caps low) unless a corner is named. The netlist column says
-what was simulated: *extracted* is the drawn core's extraction (Magic,
-capacitance only, reduced by scripts/reduce_extracted.tcl) with the
-reference, LDO, converter and test mux as schematics with estimated wire
-loads (signoff's own table calls these rows "on the schematic", since some
-of their cells are); *schematic* has no drawn block in it. The column
-"schematic before" is the last run before the core was drawn (W 35 node
-capacitors, estimated wire loads in the core). The locked limit is the
-specification's; rows not met stand in signoff/pending.
+resistors and caps low) unless a corner is named. The ripple row is newer
+than that run, and its figures come from `signoff sim signoff/tupclk.toml
+ripple --corner C` at each corner. The netlist column says what was
+simulated: *extracted* is the drawn core's extraction (Magic, capacitance
+only, reduced by scripts/reduce_extracted.tcl) with the reference, LDO,
+converter and test mux as schematics with estimated wire loads;
+*schematic* has no drawn block in it. The locked limit is the
+specification's, and rows not met stand in signoff/pending. The figures
+before the core was drawn are kept in doc/design-notes.md (The drawn core).
 
-| row | limit | figure (bench, corner) | netlist | schematic before | status |
-|---|---|---|---|---|---|
-| core_f (tupclk_core) | 35-65 MHz at code 32 | 49.96 (tt), 43.40 (ss_cold), 55.44 MHz (ff_hot) (core) | extracted, core alone | 49.93 MHz (tt) | met; DRC zero, LVS match, signoff PASS |
-| f_typ | 47.5-52.5 MHz at tt | 49.49 MHz (clk, tt) | extracted | 49.45 | met |
-| f_run | 35-65 MHz | 44.30 (ss_cold) to 53.88 MHz (ff_hot) (clk, code 32) | extracted | 43.48-55.14 | met |
-| duty | 45-55% | 50.16-50.39% (clk, ff_hot worst) | extracted | 50.16-50.41 | met |
-| idd | <= 0.8 mA at tt | 0.301 mA (clk, tt) | extracted | 0.301 | met |
-| trim | +-1% | +0.23% (tt, code 34), +0.03% (ss_cold, code 49), -0.21% (ff_hot, code 16) (trim) | extracted | +0.18/+0.17/+0.09 | met |
-| trim_step | 0.5-0.8% | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) | extracted | 0.608-0.700 | met |
-| trim_up | >= 3% | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | 8.98-35.4 | met |
-| trim_down | >= 3% | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) | extracted | 9.24-28.4 | met |
-| drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | -1.74/+0.06 worst | met (aim +-2% met) |
-| drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.56% (trim, tt samples; codes 22-47) | extracted | -2.64/+0.34 | met |
-| pm_ldo | >= 45 deg | 83.0 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | 85.7 | met |
-| pm_rep | >= 45 deg | 84.5 deg worst (rep_ac, tt) | extracted | 84.7 | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | 1.5-5.6 | missed, stretch (attempt 1 recorded) |
-| startup | +-2% from 5 us | 0.058% worst (startup, ss_cold; 10 us at 200 ps, 0.021% at 15 us and 100 ps) | extracted | 0.019 | met |
-| ref_start | 0.98-1.02 | 0.9999-1.0001 (refstart) | schematic | 0.9999-1.0000 | met |
-| observe | +-2 mV | -0.040 mV worst (tmode, tt) | extracted | -0.045 | met |
-| force | +-1% | -0.056% worst (tmode, tt) | extracted | -0.056 | met |
-| count16 | +-1 count | -0.17 (tt), +0.13 (ss_cold), -0.19 (ff_hot) (cnt, Verilator in d_cosim) | extracted | -0.23..+0.43 | met |
-| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.113..+0.031% (tt, code 34), +0.021..+0.103% (ss_cold, code 49), -0.138..+0.046% (ff_hot, code 16) (model) | model against extracted | - | met |
-| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.144..+0.930 (tt), -0.168..-0.099 (ss_cold), -0.441..+0.559 (ff_hot), nine runs a corner (model) | model, RTL | - | met |
-| logic_bench | 0 failures | 0 of 54 + 7 checks failed (logic: tb/tupclk_counter_tb.sv around the model, tb/tupclk_counter_reset_tb.sv, Icarus) | RTL | - | met |
-| flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | - | met |
-| flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | - | met |
-| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.89-50.34% (trim) | extracted | 49.88-50.38 | met |
-| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 79.6 deg worst (ldo_ac, ff_hot, code 0) | extracted load | 82.7 | met |
-| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | 84.4 | met |
-| startup_ends (project) | +-2% at codes 0, 63 | 0.097% worst (startup, ss_cold, code 63; 0.029% at 15 us and 100 ps) | extracted | 0.034 | met |
-| vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | -0.26/+0.20 | met |
-| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | missed at ff_hot (pending; three attempts recorded, the node capacitor at W 31 meets it on a copy at a cost in f_typ's margin, not built) |
-| itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | -1.92/+0.89, -3.41/+1.52, -1.15/+0.66 | missed (pending) |
-
-What the drawn core shows: each ring node carries 21-25 fF of extracted
-wire against the 5-7 fF first estimated; with the node capacitor at 33/1
-(was 35/1) the extracted core runs where the schematic did (49.96 against
-49.93 MHz, core, tt), and every row of the whole IP moves by less than its
-margin: the drift after trim stays within +-1.7% at every corner (the
-85 C, 1.62 V point worst), every corner trims (codes 16-49 of 0-63) with at
-least 9% of range left. The wire has no temperature term and takes the
-place of part of the capacitor whose term the co-design uses, so the
-project's score row now misses at ff_hot by 0.006 mV/K (docs/design-notes.md,
-"The drawn core"). Open: the score and tail-ratio rows, sigma(f) before
-trim (4.2% against the 2% aim), the LDO's supply rejection (stretch; one
-attempt recorded), CI's time (29.4-32.2 minutes on an idle machine against the 30-minute aim); the
-plan's replica budget, the compensation cell's pins and the kit notes'
-resistor noise differ from shared/ (signoff/pending). The crossings (make
-crossings) and the convergence check (make conv) are recorded in
-docs/design-notes.md (schematic, before the drawing).
+| row | limit | figure (bench, corner) | netlist | status |
+|---|---|---|---|---|
+| core_f (tupclk_core) | 35-65 MHz at code 32 | 49.96 (tt), 43.40 (ss_cold), 55.44 MHz (ff_hot) (core) | extracted, core alone | met; DRC zero, LVS match, signoff PASS |
+| f_typ | 47.5-52.5 MHz at tt | 49.49 MHz (clk, tt) | extracted | met |
+| f_run | 35-65 MHz | 44.30 (ss_cold) to 53.88 MHz (ff_hot) (clk, code 32) | extracted | met |
+| duty | 45-55% | 50.16-50.39% (clk, ff_hot worst) | extracted | met |
+| idd | <= 0.8 mA at tt | 0.301 mA (clk, tt) | extracted | met |
+| trim | +-1% | +0.23% (tt, code 34), +0.03% (ss_cold, code 49), -0.21% (ff_hot, code 16) (trim) | extracted | met |
+| trim_step | 0.5-0.8% | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) | extracted | met |
+| trim_up | >= 3% | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | met |
+| trim_down | >= 3% | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) | extracted | met |
+| drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | met (aim +-2% met) |
+| drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.56% (trim, tt samples; codes 22-47) | extracted | met |
+| pm_ldo | >= 45 deg | 83.0 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | met |
+| pm_rep | >= 45 deg | 84.5 deg worst (rep_ac, tt) | extracted | met |
+| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | missed, stretch (attempt 1 recorded; signoff/pending) |
+| startup | +-2% from 5 us | 0.058% worst (startup, ss_cold; 10 us at 200 ps) | extracted | met |
+| ref_start | 0.98-1.02 | 0.9999-1.0001 (refstart) | schematic | met |
+| observe | +-2 mV | -0.040 mV worst (tmode, tt) | extracted | met |
+| force | +-1% | -0.056% worst (tmode, tt) | extracted | met |
+| count16 | +-1 count | -0.17 (tt), +0.13 (ss_cold), -0.19 (ff_hot) (cnt, Verilator in d_cosim) | extracted | met |
+| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.113..+0.031% (tt, code 34), +0.021..+0.103% (ss_cold, code 49), -0.138..+0.046% (ff_hot, code 16) (model) | model against extracted | met |
+| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.144..+0.930 (tt), -0.168..-0.099 (ss_cold), -0.441..+0.559 (ff_hot), nine runs a corner (model) | model, RTL | met |
+| logic_bench | 0 failures | 0 of 54 + 7 checks failed (logic: tb/tupclk_counter_tb.sv around the model, tb/tupclk_counter_reset_tb.sv, Icarus) | RTL | met |
+| flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | met |
+| flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | met |
+| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.89-50.34% (trim) | extracted | met |
+| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 79.6 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
+| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | met |
+| startup_ends (project) | +-2% at codes 0, 63 | 0.097% worst (startup, ss_cold, code 63) | extracted | met |
+| vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | met |
+| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot (pending; three attempts recorded) |
+| itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed (pending) |
+| ripple (project) | +-0.5% (aim +-0.2%) | RIPPLE_ROW (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at RIPPLE_MISSED (pending) |
 
 Planted faults (signoff's faults check: each, patched into a copy, must
 fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the
@@ -123,14 +130,11 @@ load unit's gate left undrawn: LVS), in signoff/tupclk_core.toml.
 
 ## Commands
 
-Set-up, build and the main job (the whole IP at tt: frequency, duty, current):
-
-    make run
-
-Set-up, build and every test, as CI runs them (the tcltest suite, then the
-whole sign-off, which prints signoff/pending):
-
-    make check
+`make run` sets up, builds and runs the clk bench on the whole IP at tt
+with the default code 32, untrimmed (`signoff sim signoff/tupclk.toml clk
+--corner tt`): frequency, duty and supply current. `make check` sets up,
+builds and runs every test as CI does: the tcltest suite, then the whole
+sign-off, which prints signoff/pending.
 
 Both install what is missing (Debian packages tcl, tcllib, g++, make,
 patch, rsync) and check the machine's EDA tools: ngspice 45 (with its vlnggen
@@ -147,21 +151,23 @@ the layout with), `make layout` (the core drawn by layout/tupclk_core.tcl in
 Magic, build/layout/tupclk_core.gds), `make extract` (LVS and Magic's
 extraction through `signoff extract`, reduced by
 scripts/reduce_extracted.tcl into the netlist that the benches simulate),
-`make layout-png` (docs/layout.png, KLayout),
+`make layout-png` (doc/layout.png, KLayout),
 `make cosim` (the counter for ngspice's d_cosim), `make test` (tcltest
 only), `flow/run.sh` (the counter through the stock OpenROAD flow, which
 the flow bench runs; the flow's `make lvs` fails as installed and is left
 out), `make blk DECK=benches/blk/NAME.sp CORNER=tt|ss_cold|ff_hot` (block
 runs of the design-review records), `signoff sim signoff/tupclk.toml BENCH
 --corner tt` (one bench at one corner). Outside CI, with their results in
-docs/design-notes.md: `make score` (the ring/cell co-design score table),
+doc/design-notes.md: `make score` (the ring/cell co-design score table),
 `make repmc` (the replica's and cell's mismatch), `make crossings` (each
 block's shortest bench at the crossing corners), `make conv` (the frequency
 against reltol and time step); `make comp-sch` re-writes the generated
 compensation cell from scripts/gen_comp.tcl. For the datasheet, outside CI:
-`make datasheet-plots` (docs/ds_*.png, each with its numbers, run and cost
-in docs/ds_*.txt) and `make jitter` (the period-jitter estimate from
-.noise, docs/ds_jitter.txt).
+`make datasheet-plots` (doc/ds_*.png, each with its numbers, run and cost
+in doc/ds_*.txt), `make jitter` (the period-jitter estimate from .noise,
+doc/ds_jitter.txt) and `make ripple-sweep` (the frequency under 20 mV pp
+of supply ripple from 0.1 to 10 MHz at tt, doc/ds_ripple.png and
+doc/ds_ripple.txt).
 
 ## Files
 
@@ -171,16 +177,15 @@ in docs/ds_*.txt) and `make jitter` (the period-jitter estimate from
 | spice/ | hand-written levels above: tupclk_ring, tupclk_core, tupclk (the IP) |
 | layout/ | the drawn core in Magic Tcl: tupclk_core.tcl (places and joins the blocks), one block a file: ladder.tcl (R201 and its selector), dec.tcl (trim decoders), rr.tcl (replica, ring, M218); r201_units.tcl, R201's unit table written by scripts/gen_comp.tcl |
 | benches/ | ngspice decks and Tcl command benches of the sign-off; benches/blk/ block runs |
-| meas/ | measurements in Tcl (crossings, frequency, duty, settling, averages) |
+| meas/ | measurements in Tcl (crossings, frequency, duty, period deviation, settling, averages) |
 | rtl/ | the counter (SystemVerilog) and its d_cosim wrapper |
 | model/ | the real-number model of the oscillator (SystemVerilog), its constants fitted by benches/model.tcl |
 | tb/ | Icarus benches: the counter's self-checking bench around the model, its reset test, the dead-clock and long-START bench, the model bench's top |
 | flow/ | the counter through the kit's stock OpenROAD flow: config.mk, constraint.sdc, run.sh, final_sta.tcl |
 | tests/ | tcltest suite (tests/all.tcl), cases/, fixtures/, faults/ (planted faults) |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
-| docs/ | datasheet.md with its plots (ds_*.png, ds_*.txt, layout.png); design notes: each failure (cause, fix), the sweep rounds, the attempts at missed rows |
-| doc/ | the design review (design_review.rst: every finding with its case, severity, fix and test) and the corner plan it read |
-| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch, and R201's unit table for the layout), reduce_extracted.tcl (the simulated netlist from the extraction), layout_png.py (the layout's picture), ds_plots.tcl and jitter.tcl (the datasheet's sweeps, plots and jitter estimate) |
+| doc/ | datasheet.md with its plots (ds_*.png, ds_*.txt, layout.png); design-notes.md: each failure (cause, fix), the sweep rounds, the attempts at missed rows, past figures and CI runs; design_review.rst: every review finding with its case, severity, fix and test, and corner_plan.rst, the corner plan it read |
+| scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch, and R201's unit table for the layout), reduce_extracted.tcl (the simulated netlist from the extraction), layout_png.py (the layout's picture), ds_plots.tcl, jitter.tcl and ripple_sweep.tcl (the datasheet's sweeps, plots and jitter estimate) |
 
 ## Cost of a frequency point
 
@@ -191,13 +196,9 @@ on one ring node, settled (V_CTRL's per-period means within 0.1 mV over the
 last 0.25 us) and measured over that window, at 200 ps largest step with
 KLU, in one ngspice session per corner. In CI's last run a point took
 16.9 s of one core on average (441 points of trim and tstep) with eight
-runs at once (20.9 s in the run before, 11.2 s before the drawing; the
-first circuit's 3.1-3.4 s on an idle machine). Alone on an idle machine the
-extracted core costs about 20 % more than its schematic (the core bench's
-deck: 74 against 62 s; the extraction keeps R201's 443 unit resistors one
-by one, against the schematic's 215 elements); the rest is the runs
-sharing the machine. The single-run decks use 200 ps steps except clk
-(100 ps).
+runs at once. The single-run decks use 200 ps steps except clk (100 ps).
+The table gives CI's last run, except the ripple bench, which is newer and
+was timed alone here (signoff sim at each corner, two runs at once).
 
 | bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI, eight at once) |
 |---|---|---|---|
@@ -211,20 +212,11 @@ sharing the machine. The single-run decks use 200 ps steps except clk
 | itail | 3 | 3 x 3 us of the core | about 3 min |
 | score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 min |
 | model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 min |
+| ripple | 3 | the search's 2-4 points of 0.45 us, then 3.6 us (0.6 us settled start, three 1 MHz cycles) | RIPPLE_COST (not yet in CI) |
 | flow | 1 | the counter through ORFS, one thread | about 2.3 min |
 | logic | 1 | two Icarus benches | seconds |
 | ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
 | ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
 
-The whole `.ci/run` on a clean clone (set-up, build, layout and
-extraction, tests and both `signoff run`s, the four planted faults
-included) took 29.4 and 32.2 minutes of wall time on 8 cores in two
-runs with nothing else on the machine, 34.3 minutes with two block runs
-beside it for part of its time and 38.0 with light work beside it (tests,
-redrawing plots), all four with the same figures to the last digit; about
-270 minutes of CPU summed from each run's time. The tupclk sign-off's spec
-check takes all but about 3 minutes of the wall time, its longest single
-run a tstep corner at 18 minutes. Against the 30-minute aim
-(signoff/pending, ci_time) that is at the edge: one idle run under it, one
-over; 58.0 minutes before this round's cuts (design notes, CI). On a
-2-core machine expect about two and a half hours.
+CI's wall time against its aim, and the runs that measured it, stand in
+signoff/pending (ci_time) and doc/design-notes.md (CI).

@@ -109,10 +109,10 @@ own (signoff/tupclk.toml).
 | trim reach above 50 MHz | code 63, 27 C, 1.8 V | 9.11 (ss_cold) | 20.26 | 33.54 (ff_hot) | % | >= 3 | tstep, ext. |
 | trim reach below 50 MHz | code 0, 27 C, 1.8 V | 9.99 (ff_hot) | 19.78 | 27.31 (ss_cold) | % | >= 3 | tstep, ext. |
 | drift after trim | -40/27/85 C x 1.62/1.8/1.98 V, from the trimmed 27 C, 1.8 V frequency | -1.62 (ff_hot) | -1.55/+0.23 | +0.30 (ff_hot) | % | +-5 | trim, ext. |
-| drift after trim, six temperatures | -40, -15, 10, 27, 55, 85 C x 1.62/1.8/1.98 V | -1.63 (ff process) | -1.55/+0.45 | +0.45 (tt) | % | - | datasheet sweep (docs/ds_drift.txt), ext. |
+| drift after trim, six temperatures | -40, -15, 10, 27, 55, 85 C x 1.62/1.8/1.98 V | -1.63 (ff process) | -1.55/+0.45 | +0.45 (tt) | % | - | datasheet sweep (doc/ds_drift.txt), ext. |
 | drift after trim, mismatch | 20 samples at tt, each trimmed (codes 22-47) | -2.15 | | +1.56 | % | +-3 (stretch) | trim, ext., mismatch |
 | frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 4.15 (mean 48.95 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
-| supply sensitivity | 27 C, 1.62-1.98 V, trimmed code | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (docs/ds_supply.txt), ext. |
+| supply sensitivity | 27 C, 1.62-1.98 V, trimmed code | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (doc/ds_supply.txt), ext. |
 | duty cycle | code 32, every settled period at VDD/2 | 50.16 | 50.16-50.17 | 50.39 (ff_hot) | % | 45-55 | clk, ext. |
 | duty cycle, trimmed | trimmed code, the nine drift points | 49.89 (ss_cold) | 49.97-50.29 | 50.34 (ff_hot) | % | 45-55 | trim, ext. |
 | supply current | tt, code 32, test mode off, 50 fF on CLK_OUT | | 0.301 | | mA | <= 0.8 | clk, ext. |
@@ -122,7 +122,7 @@ own (signoff/tupclk.toml).
 | LDO phase margin | the IP's own load, codes 0, 32, 63 | 79.6 (ff_hot, code 0) | 93.1-98.0 | 113.8 (ss_cold, code 0) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
 | replica loop phase margin | codes 0, 32, 63 | 84.1 (tt, code 0) | 84.1-84.9 | 85.3 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |
 | start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | | 0.0058 (code 32) | 0.097 (ss_cold, code 63) | % | +-2 | startup, ext. |
-| start-up, first edge and 2 % | tt, code 32, 1 us ramp | | 0.81 and 1.82 | | us | - | datasheet sweep (docs/ds_startup.txt), ext. |
+| start-up, first edge and 2 % | tt, code 32, 1 us ramp | | 0.81 and 1.82 | | us | - | datasheet sweep (doc/ds_startup.txt), ext. |
 | reference start, slow ramp | 100 us against 1 us ramp, same time after full supply | 0.9999 | 1.0000 | 1.0000 | ratio | 0.98-1.02 | refstart, sch. |
 | observe error | ATEST minus V_ref (mode 01), minus V_COMP (mode 10), tester load | -0.040 (tt) | -0.040/-0.019 | +0.014 (ss_cold) | mV | +-2 | tmode, ext. |
 | force error | frequency in mode 11 with ATEST at the observed V_COMP, against mode 00 | -0.056 (tt) | -0.056 | -0.015 (ss_cold) | % | +-1 | tmode, ext. |
@@ -154,14 +154,14 @@ the trimmed V_COMP of 27 C, so that the bias no longer follows
 temperature): after trim -1.55/+0.45 % at tt, -1.25/+0.13 % at the ss process and
 -1.63/+0.39 % at the ff process over -40 to 85 C and 1.62-1.98 V, worst at
 85 C and 1.62 V; uncompensated, -27.4 % at -40 C and +15.3 % at 85 C, a
-span about twenty times the trimmed one (docs/ds_drift.txt; extracted).
+span about twenty times the trimmed one (doc/ds_drift.txt; extracted).
 
 ![Frequency against trim code](ds_trim.png)
 
 Frequency against trim code at 27 C and 1.8 V: 40.11-60.13 MHz over codes 0-63 at tt, every step 0.611-0.678 %;
 36.35-54.56 MHz at the ss process and 45.01-66.77 MHz at the ff process
 (every eighth code and 63), so each process reaches 50 MHz with 9 % or more
-of range to spare (docs/ds_trim.txt;
+of range to spare (doc/ds_trim.txt;
 extracted).
 
 ![Start-up](ds_startup.png)
@@ -169,14 +169,14 @@ extracted).
 Start-up from a 1 us supply ramp, tt, code 32: the first CLK_OUT edge 0.81 us after the ramp starts; every
 period within 2 % of final from 1.82 us, within 0.1 % from 2.49 us; final
 49.489 MHz
-(docs/ds_startup.txt; extracted).
+(doc/ds_startup.txt; extracted).
 
 ![Supply sensitivity](ds_supply.png)
 
 Frequency against supply at 27 C at each corner's trimmed code: +0.33 %/V at tt, +0.40 %/V at the ss process, +0.31 %/V at the ff
 process: 0.11-0.15 % over 1.62-1.98 V (V_ref moves 1.4 mV over that range
 at tt)
-(docs/ds_supply.txt; extracted).
+(doc/ds_supply.txt; extracted).
 
 ## Period jitter (estimate)
 
@@ -184,7 +184,7 @@ at tt)
 **estimate** from .noise (ngspice has no periodic noise analysis, and its
 devices are silent in transient), not a measurement. tt, 27 C, 1.8 V, code
 34, extracted core (`make jitter`, scripts/jitter.tcl; method, band and
-every contribution in docs/ds_jitter.txt). Each ring stage is opened in
+every contribution in doc/ds_jitter.txt). Each ring stage is opened in
 turn with its inputs held at the ring's crossing; its differential output
 noise over its slew at the crossing gives the time noise of its two
 transitions a period. The bias path (reference, LDO, compensation cell,

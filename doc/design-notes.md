@@ -426,7 +426,7 @@ joins three blocks, one a file, each placed and wired by hand in rows:
 layout/ladder.tcl (R201 and its 8 x 8 selector, 134 x 220 um),
 layout/dec.tcl (the trim decoders, 73 x 7.8 um) and layout/rr.tcl (the
 replica, the three delay cells and M218, 226 x 85 um); the core is 374 x 244
-um (docs/layout.png). `make layout` writes build/layout/tupclk_core.gds;
+um (doc/layout.png). `make layout` writes build/layout/tupclk_core.gds;
 `make extract` runs the LVS match and Magic's extraction through
 `signoff extract` and reduces it for simulation (below). Every device keeps
 the schematic's W, L and finger width; a mult=k device is k drawn devices.
@@ -459,6 +459,53 @@ Checks (signoff run signoff/tupclk_core.toml): DRC zero in KLayout's deck
 and Magic's full rules, LVS match (Magic and netgen), capacitance-only
 extraction. The planted layout fault (tests/faults/load_gate_open.patch: one
 VCTRL-gated load unit of stage 2 drawn without its gate stub) fails LVS.
+
+### Before and after the drawing
+
+The last sign-off before the core was drawn (W 35 node capacitors,
+estimated wire loads in the core) against the first on the extraction
+(CI's clean-clone run; worst over the corners unless one is named).
+
+| row | schematic before | extracted (CI's run) |
+|---|---|---|
+| core_f (tupclk_core) | 49.93 MHz (tt) | 49.96 (tt), 43.40 (ss_cold), 55.44 MHz (ff_hot) (core) |
+| f_typ | 49.45 | 49.49 MHz (clk, tt) |
+| f_run | 43.48-55.14 | 44.30 (ss_cold) to 53.88 MHz (ff_hot) (clk, code 32) |
+| duty | 50.16-50.41 | 50.16-50.39% (clk, ff_hot worst) |
+| idd | 0.301 | 0.301 mA (clk, tt) |
+| trim | +0.18/+0.17/+0.09 | +0.23% (tt, code 34), +0.03% (ss_cold, code 49), -0.21% (ff_hot, code 16) (trim) |
+| trim_step | 0.608-0.700 | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) |
+| trim_up | 8.98-35.4 | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) |
+| trim_down | 9.24-28.4 | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) |
+| drift | -1.74/+0.06 worst | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at 85 C, 1.62 V (trim) |
+| drift_mc (stretch) | -2.64/+0.34 | -2.15/+1.56% (trim, tt samples; codes 22-47) |
+| pm_ldo | 85.7 | 83.0 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load |
+| pm_rep | 84.7 | 84.5 deg worst (rep_ac, tt) |
+| psrr (stretch) | 1.5-5.6 | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) |
+| startup | 0.019 | 0.058% worst (startup, ss_cold; 10 us at 200 ps, 0.021% at 15 us and 100 ps) |
+| ref_start | 0.9999-1.0000 | 0.9999-1.0001 (refstart) |
+| observe | -0.045 | -0.040 mV worst (tmode, tt) |
+| force | -0.056 | -0.056% worst (tmode, tt) |
+| count16 | -0.23..+0.43 | -0.17 (tt), +0.13 (ss_cold), -0.19 (ff_hot) (cnt, Verilator in d_cosim) |
+| duty_trimmed (project) | 49.88-50.38 | 49.89-50.34% (trim) |
+| pm_ldo_ends (project) | 82.7 | 79.6 deg worst (ldo_ac, ff_hot, code 0) |
+| pm_rep_ends (project) | 84.4 | 84.1 deg worst (rep_ac, tt, code 0) |
+| startup_ends (project) | 0.034 | 0.097% worst (startup, ss_cold, code 63; 0.029% at 15 us and 100 ps) |
+| vref_t (project) | -0.26/+0.20 | -0.26/+0.20 mV worst (vref_t) |
+| score (project) | +0.016/-0.006, +0.026/-0.005, +0.018/-0.008 | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) |
+| itail (project) | -1.92/+0.89, -3.41/+1.52, -1.15/+0.66 | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) |
+
+Each ring node carries 21-25 fF of extracted wire against the 5-7 fF first
+estimated. With the node capacitor at 33/1 (was 35/1) the extracted core
+runs where the schematic did (49.96 against 49.93 MHz, core, tt), and every
+row of the whole IP moves by less than its margin: the drift after trim
+stays within +-1.7 % at every corner (the 85 C, 1.62 V point worst), and
+every corner trims (codes 16-49 of 0-63) with at least 9 % of range left.
+The wire has no temperature term and takes the place of part of the
+capacitor whose term the co-design uses, so the project's score row misses
+at ff_hot by 0.006 mV/K (The score row on the extraction, below). The
+crossings and the convergence check above were run on the schematic,
+before the drawing.
 
 ### The simulated netlist (scripts/reduce_extracted.tcl)
 
@@ -704,7 +751,7 @@ signoff/pending; W 31 is the candidate for the next change.
   head and body are plain r models, and .noise gives 4kTR (ratio 0.999,
   benches/ds/res_noise.sp). Fix: scripts/jitter.tcl checks the kit on every
   run and adds 4kTR by hand only where .noise has none, so nothing is
-  counted twice (signoff/pending, kit_notes_noise).
+  counted twice. The kit notes now say the same.
 - **The first kit check compared the divider with kTR x R** instead of
   4kT R/2 and stopped the run (ratio 1.41). Fix: the right formula.
 - **Opening the ring at one stage inflated the bias path's noise:** the two
@@ -787,3 +834,20 @@ signoff/pending; W 31 is the candidate for the next change.
   two more faults included), against 58.0: at the edge of the 30-minute
   aim (signoff/pending, ci_time).
 
+- **Cost of a whole-IP point over time.** A 0.45 us frequency point cost
+  3.1-3.4 s of one core on an idle machine with the first circuit, 11.2 s
+  in CI before the drawing, 20.9 s in CI's first run on the extraction and
+  16.9 s in the last (441 points of trim and tstep, eight runs at once).
+  Alone on an idle machine the extracted core costs about 20 % more than
+  its schematic (the core bench's deck: 74 against 62 s), since the
+  extraction keeps R201's 443 unit resistors one by one against the
+  schematic's 215 elements; the rest is the runs sharing the machine.
+- **CI's clean-clone runs after the cuts.** The whole `.ci/run` (set-up,
+  build, layout and extraction, tests and both `signoff run`s, the four
+  planted faults included) took 29.4 and 32.2 minutes of wall time on 8
+  cores with nothing else on the machine, 34.3 minutes with two block runs
+  beside it for part of its time and 38.0 with light work beside it, all
+  four with the same figures to the last digit, about 270 CPU-minutes
+  summed. The tupclk sign-off's spec check takes all but about 3 minutes of
+  the wall time, its longest single run a tstep corner at 18 minutes. On a
+  2-core machine that is about two and a half hours.
