@@ -178,6 +178,6 @@ jitter: netlist build/layout/tupclk_core.sim.spice
 	tclsh scripts/jitter.tcl
 
 # Supply ripple of 20 mV pp from 0.1 to 10 MHz at tt, two sessions
-# (doc/ds_ripple.png and doc/ds_ripple.txt; about 20 minutes).
+# (doc/ds_ripple.png and doc/ds_ripple.txt; about 16 minutes, 31 CPU minutes).
 ripple-sweep: netlist build/layout/tupclk_core.sim.spice
 	tclsh scripts/ripple_sweep.tcl

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] ripple_lib.tcl]
 source [file join [file dirname [info script]] lib trimsearch.tcl]
 set freq 1e6
-set amplitude 0.010
+set amplitude 0.010   ;# 20 mV pp
 set cycles 3
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD} {

@@ -303,10 +303,9 @@ R23 Off selector switches leak into the lower taps at ff/85
   switches, two switches in series at most. Built: NAND3 decoders on VDD
   (off gates at VDD, on at 0 V), two switches a path, L 0.35 (with the gate
   at VDD the leakage is 1.4e-5 of the gate-at-V_ref case, so L 1 is not
-  needed). The core gained a VDD pin for the decoders; the architecture's
-  block table still gives the cell without it (signoff/pending,
-  arch_comp_pins). Test: drift at ff_hot (trim bench). Result: -1.73/+0.05
-  %, the hot end the smaller. Status: closed for the schematic.
+  needed). The cell and the core gained a VDD pin for the decoders, as the
+  plan's block table now shows. Test: drift at ff_hot (trim bench).
+  Result: -1.73/+0.05 %, the hot end the smaller. Status: closed for the schematic.
 
 R24 Switch Ron's temperature term and the unit's end resistance move the cell's slope
   Failing case (deck A): Ron W rises 1350-1900 ppm/K; the kit's
@@ -357,10 +356,9 @@ R27 The replica's one-unit loads dominate the mismatch
   (drift_mc stretch, trim reach). Fix: 2-4 units per replica load.
   Test: benches/blk/rep_mc.tcl (``make repmc``, 40 kit samples, DC, tt)
   and drift_mc. Result: sigma(V_CTRL - VSEL) 9.6 mV with one-unit loads,
-  5.35 mV with four (56 uA, the plan's 60 uA replica budget; drift_mc then
-  missed its stretch row at -3.26 %), 3.99 mV with six and a four times
-  larger amplifier (built, 82 uA: over the plan's budget, signoff/pending
-  arch_replica_budget); sigma(V_COMP) 2.0 mV; sigma(f) before trim
+  5.35 mV with four (56 uA; drift_mc then missed its stretch row at
+  -3.26 %), 3.99 mV with six and a four times larger amplifier (built,
+  82 uA, inside the plan's 90 uA budget); sigma(V_COMP) 2.0 mV; sigma(f) before trim
   3.4 % over the 20 drift_mc samples (codes 25-44; drift_mc
   -2.64/+0.34 %) against the 2 % aim; every sample
   trims with more than 3 % to spare. Status: open (signoff/pending,

@@ -15,7 +15,7 @@
 # (about 90 um) and its coupling (VCTRL 2.4, CS 2.5, the stage's other net
 # 1.3-1.8).
 #
-# Matching that the ring law needs (shared/architecture.md, R14; each group
+# Matching that the ring law needs (design review R14; each group
 # is commented where it is drawn):
 # - M218, the replica's loads and the ring's loads are one unit nfet_01v8
 #   W1/L1 nf1, all in one orientation (vertical gate, source left, drain

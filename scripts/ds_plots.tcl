@@ -51,7 +51,7 @@ namespace eval ::dsp {
         codes_ss    {0 8 16 24 32 40 48 56 63}
         codes_ff    {0 8 16 24 32 40 48 56 63}
     }
-    variable font /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
+    variable font DejaVu-Sans
 }
 
 # ======================================================================

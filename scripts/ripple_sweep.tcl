@@ -1,5 +1,4 @@
-# ripple_sweep.tcl: frequency against supply ripple, 0.1-10 MHz (make ripple-sweep; outside CI)
-#   tclsh scripts/ripple_sweep.tcl ?-corner tt|ss_cold|ff_hot? ?-redraw?
+# ripple_sweep.tcl: frequency against supply ripple, 0.1-10 MHz (outside CI)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here ds_plots.tcl]

@@ -17,14 +17,14 @@ the replica's tail carries the ring tail's current. Full scale and a four
 times larger amplifier for mismatch (R27; benches/blk/rep_mc.tcl, 40 kit
 mismatch samples, DC, tt): sigma(V_CTRL - VSEL) 9.6 mV with one-unit
 loads (about 8 % of f before trim), 5.35 mV with four units, 4.64 mV with
-six, 3.99 mV with six and this amplifier (4.03 with a 16/2 mirror). Four units (56 uA, the plan's
-60 uA budget) left drift_mc at -3.26 % against its +-3 % stretch row;
+six, 3.99 mV with six and this amplifier (4.03 with a 16/2 mirror). Four units (56 uA)
+left drift_mc at -3.26 % against its +-3 % stretch row;
 full scale takes 82 uA (design notes, Mismatch).
 Loop: VR up -> AM up -> VBP up -> tails down -> VR down (negative).
 Dominant pole at VBP (amplifier output, ring tails' gates, MC).
 IB: 4 uA sourced by the reference into the diode MB6.
 Current at tt (VSEL 0.751 V): 2 x 39 uA replica tails + 4 uA amplifier
-(82 uA, over the plan's 60 uA: signoff/pending; + 4 uA IB).
+(82 uA; + 4 uA IB).
 Stacks: the amplifier's pair source ACS sits at VSEL - Vgs,lvt (about
 0.2 V at VSEL 0.72 V) over the tail MA5 (VDS,sat about 0.1 V); the mirror
 MA3 needs Vsg about 0.75 V of VREF 1.27-1.33 V.

@@ -31,15 +31,16 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 | supply current (idd) | <= 0.8 mA | 0.301 mA | clk, tt | extracted |
 | LDO phase margin (pm_ldo) | >= 45 deg | 83.0 deg | ldo_ac, ff_hot | extracted load |
 | counter code (count16) | +-1 count | -0.19 | cnt, ff_hot | extracted |
-| 1 MHz supply ripple (ripple) | +-0.5 % | RIPPLE_WORST | ripple, RIPPLE_CORNER | extracted |
+| 1 MHz supply ripple (ripple) | +-0.5 % | -1.12 %, missed | ripple, ss_cold | extracted |
 | LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 1.5 dB, missed | ldo_psrr, ss_cold | extracted load |
 
 "Extracted" means the drawn core (compensation cell, replica, ring) as its
 extraction, with the reference, LDO, converter and test mux as schematics
 with estimated wire loads. The core is always simulated as its extraction.
-signoff's own table calls such a row "met on the schematic" because some
-of its cells are schematics. Every row of the specification is met; the
-project's rows score, itail and ripple are not (signoff/pending).
+signoff's own table still calls such a row "met on the schematic", because
+the other four blocks are not drawn yet, so no row is met on a fully drawn
+IP. Every row of the specification is met. The project's rows score, itail
+and ripple are not (signoff/pending).
 
     make run      # the whole IP at tt and code 32, untrimmed: frequency, duty, current
     make check    # what CI runs: the tcltest suite, then the whole sign-off
@@ -58,7 +59,9 @@ faults (two in circuits, one in the layout, one in the logic) are each
 caught. The datasheet is doc/datasheet.md. Open (signoff/pending): the
 project's score row at ff_hot and its tail-ratio row (itail), the supply
 ripple row (ripple), sigma(f) before trim against its 2 % aim, the LDO's
-supply rejection (stretch) and CI's time. This is not a signed-off release.
+supply rejection (stretch) and CI's time. The ripple row waits for a better
+LDO, because V_ref carries 53-84 % of a 1 MHz supply ripple and the ring
+follows V_ref. This is not a signed-off release.
 
 ![The drawn core](doc/layout.png)
 
@@ -77,7 +80,9 @@ signoff/tupclk.toml`), worst over the corners tt (27 C, 1.8 V), ss_cold
 (ss, -40 C, 1.62 V, resistors and caps high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and caps low) unless a corner is named. The ripple row is newer
 than that run, and its figures come from `signoff sim signoff/tupclk.toml
-ripple --corner C` at each corner. The netlist column says what was
+ripple --corner C` at each corner, two runs at once (146 CPU s at tt,
+160 s at ss_cold and 179 s at ff_hot, each a three-point trim search and
+one 3.6 us ripple run). The netlist column says what was
 simulated: *extracted* is the drawn core's extraction (Magic, capacitance
 only, reduced by scripts/reduce_extracted.tcl) with the reference, LDO,
 converter and test mux as schematics with estimated wire loads;
@@ -118,7 +123,7 @@ before the core was drawn are kept in doc/design-notes.md (The drawn core).
 | vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | met |
 | score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot (pending; three attempts recorded) |
 | itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed (pending) |
-| ripple (project) | +-0.5% (aim +-0.2%) | RIPPLE_ROW (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at RIPPLE_MISSED (pending) |
+| ripple (project) | +-0.5% (aim +-0.2%) | -0.64/+0.64% (tt, code 34), -1.12/+1.07% (ss_cold, code 49), -0.43/+0.43% (ff_hot, code 16) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at tt and ss_cold (pending) |
 
 Planted faults (signoff's faults check: each, patched into a copy, must
 fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the
@@ -196,9 +201,13 @@ on one ring node, settled (V_CTRL's per-period means within 0.1 mV over the
 last 0.25 us) and measured over that window, at 200 ps largest step with
 KLU, in one ngspice session per corner. In CI's last run a point took
 16.9 s of one core on average (441 points of trim and tstep) with eight
-runs at once. The single-run decks use 200 ps steps except clk (100 ps).
-The table gives CI's last run, except the ripple bench, which is newer and
-was timed alone here (signoff sim at each corner, two runs at once).
+runs at once (20.9 s in the run before, 11.2 s before the drawing; the
+first circuit's 3.1-3.4 s on an idle machine). Alone on an idle machine the
+extracted core costs about 20 % more than its schematic (the core bench's
+deck: 74 against 62 s; the extraction keeps R201's 443 unit resistors one
+by one, against the schematic's 215 elements); the rest is the runs
+sharing the machine. The single-run decks use 200 ps steps except clk
+(100 ps).
 
 | bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI, eight at once) |
 |---|---|---|---|
@@ -212,11 +221,20 @@ was timed alone here (signoff sim at each corner, two runs at once).
 | itail | 3 | 3 x 3 us of the core | about 3 min |
 | score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 min |
 | model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 min |
-| ripple | 3 | the search's 2-4 points of 0.45 us, then 3.6 us (0.6 us settled start, three 1 MHz cycles) | RIPPLE_COST (not yet in CI) |
 | flow | 1 | the counter through ORFS, one thread | about 2.3 min |
 | logic | 1 | two Icarus benches | seconds |
 | ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
 | ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
 
-CI's wall time against its aim, and the runs that measured it, stand in
-signoff/pending (ci_time) and doc/design-notes.md (CI).
+The whole `.ci/run` on a clean clone (set-up, build, layout and
+extraction, tests and both `signoff run`s, the four planted faults
+included) took 29.4 and 32.2 minutes of wall time on 8 cores in two
+runs with nothing else on the machine, 34.3 minutes with two block runs
+beside it for part of its time and 38.0 with light work beside it (tests,
+redrawing plots), all four with the same figures to the last digit; about
+270 minutes of CPU summed from each run's time. The tupclk sign-off's spec
+check takes all but about 3 minutes of the wall time, its longest single
+run a tstep corner at 18 minutes. Against the 30-minute aim
+(signoff/pending, ci_time) that is at the edge: one idle run under it, one
+over; 58.0 minutes before this round's cuts (design notes, CI). On a
+2-core machine expect about two and a half hours.

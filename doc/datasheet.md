@@ -99,7 +99,8 @@ Figures of CI's sign-off run of this design (`.ci/run` on a clean clone,
 unless a corner is named; the run column names the bench and the netlist
 (ext.: extracted core; sch.: schematic; model; RTL; routed). Each row's
 limit is the specification's (signoff/tupclk.limits.toml) or the project's
-own (signoff/tupclk.toml).
+own (signoff/tupclk.toml). The two 1 MHz ripple rows are newer than that
+run and come from `signoff sim` of the ripple bench at each corner.
 
 | parameter | conditions | min | typ (tt) | max | unit | limit | run |
 |---|---|---|---|---|---|---|---|
@@ -113,6 +114,8 @@ own (signoff/tupclk.toml).
 | drift after trim, mismatch | 20 samples at tt, each trimmed (codes 22-47) | -2.15 | | +1.56 | % | +-3 (stretch) | trim, ext., mismatch |
 | frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 4.15 (mean 48.95 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
 | supply sensitivity | 27 C, 1.62-1.98 V, trimmed code | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (doc/ds_supply.txt), ext. |
+| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 43 (ff_hot) | 64 | 109 (ss_cold) | %/V | - | ripple, ext. |
+| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | -1.12 (ss_cold) | -0.64/+0.64 | +1.07 (ss_cold) | % | +-0.5 (missed) | ripple, ext. |
 | duty cycle | code 32, every settled period at VDD/2 | 50.16 | 50.16-50.17 | 50.39 (ff_hot) | % | 45-55 | clk, ext. |
 | duty cycle, trimmed | trimmed code, the nine drift points | 49.89 (ss_cold) | 49.97-50.29 | 50.34 (ff_hot) | % | 45-55 | trim, ext. |
 | supply current | tt, code 32, test mode off, 50 fF on CLK_OUT | | 0.301 | | mA | <= 0.8 | clk, ext. |
@@ -137,12 +140,14 @@ bench; row core_f, 35-65 MHz); DRC zero, LVS match.
 
 Rows open in this run (signoff/pending): the project's score row at ff_hot
 (-0.046 mV/K against +-0.04) and its tail-ratio row itail (-3.34/+1.51 % at
-ss_cold against +-0.3 %); the stretch row psrr; the aims sigma(f) 2 % and
+ss_cold against +-0.3 %); the project's supply ripple row at tt and ss_cold
+(see the ripple plot below); the stretch row psrr; the aims sigma(f) 2 % and
 CI time 30 minutes.
 
 ## Plots
 
-Made by `make datasheet-plots` (scripts/ds_plots.tcl, outside CI); each
+Made by `make datasheet-plots` (scripts/ds_plots.tcl) and, for the ripple
+plot, `make ripple-sweep` (scripts/ripple_sweep.tcl), both outside CI. Each
 plot's numbers, its run and its cost are in the text file beside it.
 
 ![Frequency against temperature after trim](ds_drift.png)
@@ -178,6 +183,18 @@ process: 0.11-0.15 % over 1.62-1.98 V (V_ref moves 1.4 mV over that range
 at tt)
 (doc/ds_supply.txt; extracted).
 
+![Frequency under supply ripple](ds_ripple.png)
+
+Frequency under supply ripple at tt and code 34: a sine of 20 mV pp on VDD
+behind 0.5 Ohm from 0.1 to 10 MHz, three whole cycles from a settled
+start, every period against the settled 50.121 MHz. The deviation is
+-0.10/+0.10 % at 0.1 MHz, peaks at -0.64/+0.64 % at 1 MHz and falls to
+-0.20/+0.19 % at 10 MHz. As a sensitivity that is 10-64 %/V, 30-194 times
+the static 0.33 %/V, because the LDO's rejection falls with frequency. V_ref
+carries 1.4 mV pp of the ripple at 0.1 MHz and 13-16 mV pp from 1 MHz up
+(`make ripple-sweep`, doc/ds_ripple.txt; extracted). The 1 MHz point is the
+ripple bench's own run and gives its figures exactly.
+
 ## Period jitter (estimate)
 
 26.5 ps rms period jitter of CLK_OUT, 0.13 % of the period: an
@@ -197,14 +214,12 @@ the replica bias 17.5 ps, the reference 14.1 ps, the compensation cell
 8.6 ps, each ring stage 6.2 ps. Not included: the converter's own edge
 noise, the ring loads' common-mode noise, supply noise.
 
-Resistor noise: the kit notes say that res_high_po is noiseless in ngspice
-(its models set isnoisy=0) and that R201's and the dividers' 4kTR must be
-added by hand. With this machine's ngspice 45 and kit, .noise gives
-res_high_po its 4kTR (checked on every run: 0.999 of 4kT R/2 for a
-divider), so R201's and the divider's thermal noise is already in the
-figures above; the hand-computed 4kTR through each resistor's transfer
-(R201 0.81 ps, R202 0.82 ps, R203 0.67 ps) agrees with .noise's own terms
-and is printed as a check, not added again.
+Resistor noise: with this ngspice and kit, .noise gives res_high_po its
+4kTR (checked on every run: 0.999 of 4kT R/2 for a divider), so R201's and
+the divider's thermal noise is already in the figures above. The
+hand-computed 4kTR through each resistor's transfer (R201 0.81 ps, R202
+0.82 ps, R203 0.67 ps) agrees with .noise's own terms and is printed as a
+check, not added again.
 
 ## Trim procedure (production test, 27 C, 1.8 V)
 
@@ -235,10 +250,11 @@ mode connects.
 
 1. Mode 01, observe V_ref: read ATEST with the meter after 0.6 us.
 2. Mode 00, normal: the ring runs on V_COMP. Pre-charge the pad with the
-   forcing source at the nominal V_COMP (0.90 V) and take the source off
-   before mode 10: otherwise the pad's charge, held at V_ref from mode 01,
-   moves V_COMP by about 0.27 V when the observe switch closes and takes
-   over 1 us to recover.
+   forcing source at 0.75 V, the middle of the V_COMP that mode 10 reads
+   (0.71-0.80 V over the corners), and take the source off before mode 10.
+   Otherwise the pad's charge, held at V_ref from mode 01, moves V_COMP by
+   about 0.27 V when the observe switch closes and takes over 1 us to
+   recover.
 3. Mode 10, observe V_COMP: read ATEST after 2.8 us.
 4. Set the forcing source to the reading and connect it (through 1 kOhm)
    while still in mode 10; then mode 11, force: V_COMP is disconnected and
