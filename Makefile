@@ -38,11 +38,16 @@ test: all
 
 # The acceptance check: the open items that signoff does not print itself,
 # then the whole sign-off. Its last line is the verdict; only SIGNOFF PASS is signed off.
+# The two configurations run at once, so the whole IP's runs fill the cores
+# that the core's short sign-off leaves idle; the core's report follows.
 signoff: all
 	@echo "== signoff/pending (open items; rows are also in signoff's report)"
 	@cat signoff/pending
-	signoff run signoff/tupclk_core.toml
-	signoff run signoff/tupclk.toml
+	@mkdir -p build
+	signoff run signoff/tupclk_core.toml >build/signoff_core.log 2>&1 & core=$$!; \
+	    signoff run signoff/tupclk.toml; whole=$$?; \
+	    wait $$core; rc=$$?; cat build/signoff_core.log; \
+	    test $$whole -eq 0 && test $$rc -eq 0
 
 check: setup all test signoff
 

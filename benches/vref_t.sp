@@ -12,7 +12,9 @@ tupclk vref_t: V_ref against temperature, reference + LDO with the IP's own load
 * Figures: vref27_v, V_ref at 27 C; dev_mv, V_ref minus its 27 C value, in mV,
 * printed once for -40 C and once for 85 C (each printed value is judged).
 *
-.options klu
+* trtol 15 (ngspice's default is 7) takes a third off the run; V_ref's
+* windows move by 0.001 mV at tt.
+.options klu trtol=15
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 xref vdd 0 vbg ibldo ibrep tupclk_bmref

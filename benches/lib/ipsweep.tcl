@@ -20,6 +20,9 @@ namespace eval ::ipsweep {
     # Largest time step: 200 ps reads 0.04% (code 32) and 0.02% (code 0)
     # below a 100 ps run at tt, and keeps a point near 3 s of one core.
     variable step 200p
+    # trtol 15, not ngspice's 7: 14 % fewer time steps, all at the ring's
+    # edges, for a fifth of a point's time; code 32 at tt moves 0.0004 %.
+    variable trtol 15
     variable npoint 0
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
@@ -31,7 +34,8 @@ proc ::ipsweep::write_deck {file} {
     variable root
     set fh [open $file w]
     puts $fh "tupclk whole IP, swept in one session"
-    puts $fh ".options klu"
+    variable trtol
+    puts $fh ".options klu trtol=$trtol"
     puts $fh ".include $env(SIGNOFF_HEADER)"
     puts $fh ".include $env(SIGNOFF_NETLIST)"
     puts $fh ".param code=32 s1=0 s0=0"

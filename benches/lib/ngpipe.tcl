@@ -9,6 +9,8 @@ namespace eval ::ngpipe {
     variable ng ""
     variable log ""
     variable who ngpipe
+    # lines that void a run (\y is a word boundary in Tcl; \b is a backspace)
+    variable failure {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such command|failed!}
 }
 
 # open_session DECK LOGFILE ?WHO?: start ngspice -p on DECK; WHO prefixes errors.
@@ -37,7 +39,7 @@ proc ::ngpipe::cmd {text} {
         puts $log $line
         if {[string trim $line] eq "@@end@@"} break
         lappend out $line
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|failed!} $line]} {
+        if {[regexp -nocase $::ngpipe::failure $line]} {
             flush $log
             error "$who: ngspice: [string trim $line] (during '$text')"
         }

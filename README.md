@@ -188,43 +188,51 @@ A frequency point of the trim, tstep and model benches is the whole IP
 (the drawn core as its reduced extraction, every other leaf as schematic
 transistors) run 0.45 us from its operating point with a small .ic offset
 on one ring node, settled (V_CTRL's per-period means within 0.1 mV over the
-last 0.25 us) and measured over that window, at 200 ps largest step with
-KLU, in one ngspice session per corner. In CI's last run a point took
-16.9 s of one core on average (441 points of trim and tstep) with eight
-runs at once (20.9 s in the run before, 11.2 s before the drawing; the
-first circuit's 3.1-3.4 s on an idle machine). Alone on an idle machine the
-extracted core costs about 20 % more than its schematic (the core bench's
-deck: 74 against 62 s; the extraction keeps R201's 443 unit resistors one
-by one, against the schematic's 215 elements); the rest is the runs
-sharing the machine. The single-run decks use 200 ps steps except clk
-(100 ps).
+last 0.25 us) and measured over that window, at 200 ps largest step,
+trtol 15 and KLU, in one ngspice session per corner (vref_t also runs at
+trtol 15; the other decks keep ngspice's default). At tt, code 32, a
+point takes 3008 time steps and 10913 Newton iterations (3498 and 12570 at
+ngspice's default trtol 7), and 11.3 s of one core beside two other runs
+(15.4 s at trtol 7, the two run side by side). Loading the matrix takes
+63 % of a point and factoring it 18 %. R201's 443 unit resistors are linear elements and cost nothing
+measurable (merged into 215 elements they gave the same frequency to 11
+digits and the same time; design notes, CI). The single-run decks use
+200 ps steps except clk (100 ps) and vref_t (1 ns).
 
-| bench | runs (corners x samples x codes) | simulated per run | one run, one core (CI, eight at once) |
-|---|---|---|---|
-| clk | 3 | 1.2 us | about 80 s |
-| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 min |
-| tstep | 3 | 64 points | about 18 min |
-| startup | 3 x 3 codes (32, 0, 63) | 10 us from a ramp | about 5.1 min |
-| tmode | 3 | 6.0 us | about 3.3 min |
-| cnt | 3 | 11.3 us with the counter in d_cosim | about 9.3 min |
-| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | about 5.3 min |
-| itail | 3 | 3 x 3 us of the core | about 3 min |
-| score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 min |
-| model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 min |
-| flow | 1 | the counter through ORFS, one thread | about 2.3 min |
-| logic | 1 | two Icarus benches | seconds |
-| ldo_ac, rep_ac | 3 x 3 codes | ac | seconds |
-| ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds |
+One run of each bench, in CPU minutes of one core. "CI before" is CI's
+last clean-clone run before this round (eight runs at once). "Measured"
+is `signoff sim signoff/tupclk.toml BENCH --corner tt` on this branch, on
+an 8-core machine beside two to five other runs; where a bench changed,
+the same deck at the old setting was run beside it. The column "lead's
+CI" is left for the whole CI run that measures the branch (to be filled
+from that run).
+
+| bench | runs (corners x samples x codes) | simulated per run | CI before | measured, old setting | measured, this branch | lead's CI |
+|---|---|---|---|---|---|---|
+| clk | 3 | 1.2 us | about 1.3 | - | unchanged | (to fill) |
+| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 | 2.9 (tt) | 2.3 (tt), 2.3 (ss_cold) | (to fill) |
+| tstep | 3 | 64 points | about 18 | 14.5 (tt) | 11.9 (tt) | (to fill) |
+| startup | 3 x 3 codes (32, 0, 63) | 8 us from a ramp (was 10 us) | about 5.1 | 4.0 (tt, code 32, 10 us) | 3.1 (tt, mean of codes 32, 0, 63), 2.7 (ss_cold) | (to fill) |
+| tmode | 3 | 6.0 us | about 3.3 | 2.6 (tt) | unchanged | (to fill) |
+| cnt | 3 | 11.3 us with the counter in d_cosim | about 9.3 | 7.2 (tt) | unchanged | (to fill) |
+| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | about 5.3 | 4.9 (tt) | 3.2 (tt) | (to fill) |
+| itail | 3 | 3 x 3 us of the core | about 3 | - | unchanged | (to fill) |
+| score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 | - | 5.4 (tt, unchanged setting) | (to fill) |
+| model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 | - | 2.2 (tt) | (to fill) |
+| flow | 1 | the counter through ORFS, one thread | about 2.3 | - | unchanged | (to fill) |
+| logic | 1 | two Icarus benches | seconds | - | unchanged | - |
+| ldo_ac, rep_ac | 3 x 3 codes | ac | seconds | - | unchanged | - |
+| ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds | - | unchanged | - |
 
 The whole `.ci/run` on a clean clone (set-up, build, layout and
 extraction, tests and both `signoff run`s, the four planted faults
-included) took 29.4 and 32.2 minutes of wall time on 8 cores in two
-runs with nothing else on the machine, 34.3 minutes with two block runs
-beside it for part of its time and 38.0 with light work beside it (tests,
-redrawing plots), all four with the same figures to the last digit; about
-270 minutes of CPU summed from each run's time. The tupclk sign-off's spec
-check takes all but about 3 minutes of the wall time, its longest single
-run a tstep corner at 18 minutes. Against the 30-minute aim
-(signoff/pending, ci_time) that is at the edge: one idle run under it, one
-over; 58.0 minutes before this round's cuts (design notes, CI). On a
-2-core machine expect about two and a half hours.
+included) took 29.4 and 32.2 minutes of wall time on 8 cores with
+nothing else on the machine before this round, about 270 CPU-minutes
+(trim 72, tstep 53, startup 46, cnt 28, score 18, vref_t 16, tmode 10,
+model 9, itail 9), its longest run a tstep corner at 18 minutes. Scaling
+each bench by its measured ratio gives about 222 CPU-minutes for
+this branch (261 for the same benches before) and a tstep corner of about 15 minutes in CI; that is an
+estimate, not a run, and both stay above the plan's aim (at most 20
+minutes on 8 cores, no run over 12, 90 minutes on 2 cores; signoff/pending,
+ci_time). Both configurations now run at once and the longest benches are
+listed first, which the lead's CI run will measure.

@@ -787,3 +787,95 @@ signoff/pending; W 31 is the candidate for the next change.
   two more faults included), against 58.0: at the edge of the 30-minute
   aim (signoff/pending, ci_time).
 
+- **Cutting CI's time (second round).** Each lever was measured on one
+  bench at one corner (`signoff sim`, or the same deck at the old setting
+  run beside it), on this 8-core machine with two to five other runs
+  beside it; CPU is the run's user time. Every run is on the benches'
+  netlist (the core's reduced extraction, the other leaves schematic).
+  What paid:
+  (1) trtol 15 in place of ngspice's default 7 in the whole-IP sweep
+  points (benches/lib/ipsweep.tcl) and in vref_t. A point is held at
+  the 200 ps step for most of its length, and the looser truncation
+  tolerance saves steps and rejected steps at the ring's edges (tt, code
+  32: 3008 steps and 10913 iterations against 3498 and 12570). The
+  convergence check (`make conv`, now on the reduced extraction that the
+  benches simulate) reads -0.022 % at tt and -0.017 % at ss_cold against
+  reltol 1e-5 at 50 ps, against -0.022 and -0.020 % at trtol 7.
+  (2) startup simulates 8 us, not 10. Its final window stays the last 3 us
+  (5-8 us), the settling check is unchanged, and V_CTRL settles at
+  2.52 us (tt) and 3.54 us (ss_cold), so the window starts settled. Cut
+  from the 10 us record at tt, code 32, the 8 us record gives the same
+  final (49.4808 MHz) and the same worst period (0.0058 %).
+  (3) The two configurations' `signoff run`s run at once (Makefile,
+  `signoff`) and tstep and cnt are listed first in signoff/tupclk.toml, so
+  the core's short sign-off and the longest runs no longer leave cores
+  idle at the end. This needs a whole CI run to measure and has not had
+  one.
+
+  | bench, corner | figures, old setting | figures, this branch | CPU s, old | CPU s, new |
+  |---|---|---|---|---|
+  | one point, tt, code 32 | 49.4761 MHz | 49.4759 MHz | 15.4 | 11.3 |
+  | trim, tt | code 34, err 0.2345 %, drift -1.5508/+0.2277 %, duty 49.972-50.291 % | code 34, err 0.2362 %, drift -1.5560/+0.2247 %, duty 49.962-50.340 % | 173.6 | 138.1 |
+  | trim, ss_cold | code 49, +0.03 %, drift -1.26/+0.06 % (CI) | code 49, err 0.0269 %, drift -1.2547/+0.0674 %, duty 49.867-50.354 % | - | 136.1 |
+  | tstep, tt | steps 0.6113-0.6764 %, up 20.260 %, down 19.785 % | steps 0.6108-0.6811 %, up 20.261 %, down 19.785 % | 872.4 | 716.4 |
+  | model, tt | -0.113..+0.031 %, long gate -0.144..+0.930 (CI) | -0.1136..+0.0312 %, long gate -0.144..+0.930 | - | 132.4 |
+  | vref_t, tt | -0.256/+0.090 mV | -0.257/+0.089 mV | 293.1 | 190.2 |
+  | startup, tt | 10 us: worst 0.0058 % (code 32, final 49.4808 MHz), 0.0254 % (codes 0, 63) | 8 us: worst 0.0058 % (code 32, final 49.4808 MHz), 0.0235 % (code 0), 0.0254 % (code 63) | 239.5 (code 32) | 184 a run (552.5, three runs) |
+  | startup, ss_cold | worst 0.058 % (code 32), 0.097 % (code 63) (CI) | worst 0.0583 % (code 32), 0.0329 % (code 0), 0.0974 % (code 63) | - | 494.0 (three runs) |
+  | score, tt (setting unchanged) | -0.005/-0.039 mV/K (CI) | -0.0049/-0.0389 mV/K | - | 321.5 |
+
+  In tstep at tt every one of the 64 frequencies moves by at most 0.009 %
+  and every step by at most 0.011 points. The duty's per-period extremes
+  widen by up to 0.05 points (a period's edges fall less exactly), far
+  inside 45-55 %.
+
+  What did not pay, each measured: (a) merging R201's parallel units in
+  the reduced extraction (443 resistors to 215, 665 devices to 437) gave
+  the core bench's deck the same frequency to 11 digits (49.964441972 MHz,
+  V_CTRL 0.7511797 V) and the same time (56.4 against 55.2 s), since the
+  kit's resistors are linear elements and a point's time is in the
+  transistors. Not built, as it would also reshuffle drift_mc's mismatch
+  draws. Merging series chains was not tried, because each of the ladder's
+  70 two-resistor nodes carries coupling capacitance to its neighbours.
+  Note that the kit's res_high_po_0p69 passes `mult` but not `m` to the
+  scalable model, which is why m=k read R201 high in the first reduction;
+  the scalable sky130_fd_pr__res_high_po with w=0.69 takes m=k and 1/k
+  exactly (a unit, three in parallel and three in series at -40, 27 and
+  85 C). (b) Stopping a point at 0.30 us where V_CTRL has settled moved
+  code 32 at tt by -0.021 % (49.4655 MHz). One 1.2 us run gives
+  49.4655, 49.4761, 49.4804 and 49.4809 MHz over 0.05-0.30, 0.20-0.45,
+  0.45-0.70 and 0.90-1.15 us, so the 0.45 us point itself reads 0.010 %
+  below its settled frequency, inside the 0.05 % aim beside the step's
+  0.022 %. (c) Stepping the codes inside one transient is slower than
+  starting each from its operating point: 0.30 us after a one-code step
+  V_CTRL has not settled and code 1 reads 40.2443 against 40.3772 MHz.
+  (d) trtol 15 in startup widens the per-period error at tt, code 32 from
+  0.0058 to 0.1003 %; in cnt it saves nothing (445.8 against 434.7 s,
+  -0.170 count both); in tmode it saves 7 % (146.4 against 156.8 s) and
+  moves the readings (observe -0.0428/-0.0172 against -0.0402/-0.0187 mV,
+  force -0.0600 against -0.0557 %). All three keep the default. trtol 25 in the points
+  saves more (trim at tt 124.6 s) but widens the duty to 50.403 %.
+  (e) The trim search already takes two or three points of a session's
+  eleven, and two is its least. (f) cnt's DONE rises at 10.652 us, so
+  its 11.3 us run could end at about 10.8 us for 4 % of its time (not
+  changed).
+
+  Scaling CI's run times by these ratios gives about 222 CPU-minutes, against 261,
+  (trim 58, tstep 44, startup 37, cnt 28, score 18, vref_t 10, tmode 10,
+  model 8, itail 9) and a tstep corner of about 15 minutes in CI: short of
+  the plan's 150 CPU-minutes and 12-minute run (signoff/pending, ci_time).
+- **The command benches' sessions let ngspice errors through.**
+  benches/lib/ngpipe.tcl looked for `(error|fatal)\b`, and in Tcl's
+  regular expressions `\b` is a backspace, so an `Error:` line never
+  voided a run (found when `make conv` ran on a netlist without the core:
+  ngspice reported no circuit and the session carried on until its
+  waveform file was missing). Fix: `\y`, the word boundary, and
+  tests/ngpipe.test. The trim, tstep, model and score benches at tt print
+  no error line and pass as before. benches/itail.tcl has the same
+  pattern, and with `\y` its run fails on an error in its V_SD print
+  (the vector it reads is not saved); its judged ratio does not use it,
+  and it is left as it was (signoff/pending, itail_err_check).
+- **`make conv` no longer ran.** benches/blk/conv.tcl built its netlist
+  from the xschem leaves only, which lack tupclk_core since the core was
+  drawn. Fix: it includes the reduced extraction that the benches
+  simulate, and it checks trtol 15 against 7.
