@@ -201,8 +201,9 @@ digits and the same time; design notes, CI). The single-run decks use
 
 One run of each bench, in CPU minutes of one core. "CI before" is CI's
 last clean-clone run before this round (eight runs at once). "Measured"
-is `signoff sim signoff/tupclk.toml BENCH --corner tt` on this branch, on
-an 8-core machine beside two to five other runs; where a bench changed,
+is `signoff sim signoff/tupclk.toml BENCH --corner CORNER` (the corner in
+brackets) on this branch, on an 8-core machine beside two to five other
+runs; where a bench changed,
 the same deck at the old setting was run beside it. The column "lead's
 CI" is left for the whole CI run that measures the branch (to be filled
 from that run).
@@ -210,12 +211,12 @@ from that run).
 | bench | runs (corners x samples x codes) | simulated per run | CI before | measured, old setting | measured, this branch | lead's CI |
 |---|---|---|---|---|---|---|
 | clk | 3 | 1.2 us | about 1.3 | - | unchanged | (to fill) |
-| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 | 2.9 (tt) | 2.3 (tt), 2.3 (ss_cold) | (to fill) |
+| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 | 2.9 (tt) | 2.3 (tt), 2.3 (ss_cold), 2.1 (ff_hot) | (to fill) |
 | tstep | 3 | 64 points | about 18 | 14.5 (tt) | 11.9 (tt) | (to fill) |
 | startup | 3 x 3 codes (32, 0, 63) | 8 us from a ramp (was 10 us) | about 5.1 | 4.0 (tt, code 32, 10 us) | 3.1 (tt, mean of codes 32, 0, 63), 2.7 (ss_cold) | (to fill) |
 | tmode | 3 | 6.0 us | about 3.3 | 2.6 (tt) | unchanged | (to fill) |
 | cnt | 3 | 11.3 us with the counter in d_cosim | about 9.3 | 7.2 (tt) | unchanged | (to fill) |
-| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | about 5.3 | 4.9 (tt) | 3.2 (tt) | (to fill) |
+| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | about 5.3 | 4.9 (tt) | 3.2 (tt), 2.6 (ss_cold) | (to fill) |
 | itail | 3 | 3 x 3 us of the core | about 3 | - | unchanged | (to fill) |
 | score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 | - | 5.4 (tt, unchanged setting) | (to fill) |
 | model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 | - | 2.2 (tt) | (to fill) |
@@ -227,12 +228,12 @@ from that run).
 The whole `.ci/run` on a clean clone (set-up, build, layout and
 extraction, tests and both `signoff run`s, the four planted faults
 included) took 29.4 and 32.2 minutes of wall time on 8 cores with
-nothing else on the machine before this round, about 270 CPU-minutes
-(trim 72, tstep 53, startup 46, cnt 28, score 18, vref_t 16, tmode 10,
+nothing else on the machine before this round, about 270 CPU-minutes in
+all (trim 72, tstep 53, startup 46, cnt 28, score 18, vref_t 16, tmode 10,
 model 9, itail 9), its longest run a tstep corner at 18 minutes. Scaling
-each bench by its measured ratio gives about 222 CPU-minutes for
-this branch (261 for the same benches before) and a tstep corner of about 15 minutes in CI; that is an
-estimate, not a run, and both stay above the plan's aim (at most 20
-minutes on 8 cores, no run over 12, 90 minutes on 2 cores; signoff/pending,
-ci_time). Both configurations now run at once and the longest benches are
-listed first, which the lead's CI run will measure.
+each bench by its measured ratio gives about 222 CPU-minutes for these
+benches (261 before) and a tstep corner of about 15 minutes in CI. That
+is an estimate, not a run, and both stay above the plan's aim of at most
+20 minutes on 8 cores, no run over 12 and 90 minutes on 2 cores
+(signoff/pending, ci_time). Both configurations now run at once and the
+longest benches are listed first, which the lead's CI run will measure.

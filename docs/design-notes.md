@@ -817,17 +817,20 @@ signoff/pending; W 31 is the candidate for the next change.
   | one point, tt, code 32 | 49.4761 MHz | 49.4759 MHz | 15.4 | 11.3 |
   | trim, tt | code 34, err 0.2345 %, drift -1.5508/+0.2277 %, duty 49.972-50.291 % | code 34, err 0.2362 %, drift -1.5560/+0.2247 %, duty 49.962-50.340 % | 173.6 | 138.1 |
   | trim, ss_cold | code 49, +0.03 %, drift -1.26/+0.06 % (CI) | code 49, err 0.0269 %, drift -1.2547/+0.0674 %, duty 49.867-50.354 % | - | 136.1 |
+  | trim, ff_hot | code 16, -0.21 %, drift -1.62/+0.30 % (CI) | code 16, err -0.2121 %, drift -1.6263/+0.3017 %, duty 50.043-50.413 % | - | 128.4 |
   | tstep, tt | steps 0.6113-0.6764 %, up 20.260 %, down 19.785 % | steps 0.6108-0.6811 %, up 20.261 %, down 19.785 % | 872.4 | 716.4 |
   | model, tt | -0.113..+0.031 %, long gate -0.144..+0.930 (CI) | -0.1136..+0.0312 %, long gate -0.144..+0.930 | - | 132.4 |
   | vref_t, tt | -0.256/+0.090 mV | -0.257/+0.089 mV | 293.1 | 190.2 |
+  | vref_t, ss_cold | within -0.26/+0.20 mV over the corners (CI) | -0.238/+0.142 mV | - | 156.3 |
   | startup, tt | 10 us: worst 0.0058 % (code 32, final 49.4808 MHz), 0.0254 % (codes 0, 63) | 8 us: worst 0.0058 % (code 32, final 49.4808 MHz), 0.0235 % (code 0), 0.0254 % (code 63) | 239.5 (code 32) | 184 a run (552.5, three runs) |
   | startup, ss_cold | worst 0.058 % (code 32), 0.097 % (code 63) (CI) | worst 0.0583 % (code 32), 0.0329 % (code 0), 0.0974 % (code 63) | - | 494.0 (three runs) |
   | score, tt (setting unchanged) | -0.005/-0.039 mV/K (CI) | -0.0049/-0.0389 mV/K | - | 321.5 |
 
   In tstep at tt every one of the 64 frequencies moves by at most 0.009 %
   and every step by at most 0.011 points. The duty's per-period extremes
-  widen by up to 0.05 points (a period's edges fall less exactly), far
-  inside 45-55 %.
+  widen by up to 0.07 points (50.413 % at ff_hot against CI's 50.34 %
+  over the corners, since a period's edges fall less exactly), far inside
+  45-55 %.
 
   What did not pay, each measured: (a) merging R201's parallel units in
   the reduced extraction (443 resistors to 215, 665 devices to 437) gave
