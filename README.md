@@ -212,7 +212,7 @@ from that run).
 |---|---|---|---|---|---|---|
 | clk | 3 | 1.2 us | about 1.3 | - | unchanged | (to fill) |
 | trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 | 2.9 (tt) | 2.3 (tt), 2.3 (ss_cold), 2.1 (ff_hot) | (to fill) |
-| tstep | 3 | 64 points | about 18 | 14.5 (tt) | 11.9 (tt) | (to fill) |
+| tstep | 3 | 64 points | about 18 | 14.5 (tt) | 11.9 (tt), 12.4 (ff_hot) | (to fill) |
 | startup | 3 x 3 codes (32, 0, 63) | 8 us from a ramp (was 10 us) | about 5.1 | 4.0 (tt, code 32, 10 us) | 3.1 (tt, mean of codes 32, 0, 63), 2.7 (ss_cold) | (to fill) |
 | tmode | 3 | 6.0 us | about 3.3 | 2.6 (tt) | unchanged | (to fill) |
 | cnt | 3 | 11.3 us with the counter in d_cosim | about 9.3 | 7.2 (tt) | unchanged | (to fill) |

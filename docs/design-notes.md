@@ -819,6 +819,7 @@ signoff/pending; W 31 is the candidate for the next change.
   | trim, ss_cold | code 49, +0.03 %, drift -1.26/+0.06 % (CI) | code 49, err 0.0269 %, drift -1.2547/+0.0674 %, duty 49.867-50.354 % | - | 136.1 |
   | trim, ff_hot | code 16, -0.21 %, drift -1.62/+0.30 % (CI) | code 16, err -0.2121 %, drift -1.6263/+0.3017 %, duty 50.043-50.413 % | - | 128.4 |
   | tstep, tt | steps 0.6113-0.6764 %, up 20.260 %, down 19.785 % | steps 0.6108-0.6811 %, up 20.261 %, down 19.785 % | 872.4 | 716.4 |
+  | tstep, ff_hot | steps 0.597-0.683 % over the corners, up 33.5 %, down 9.99 % (CI) | steps 0.5926-0.6568 %, up 33.543 %, down 9.992 % | - | 743.2 |
   | model, tt | -0.113..+0.031 %, long gate -0.144..+0.930 (CI) | -0.1136..+0.0312 %, long gate -0.144..+0.930 | - | 132.4 |
   | vref_t, tt | -0.256/+0.090 mV | -0.257/+0.089 mV | 293.1 | 190.2 |
   | vref_t, ss_cold | within -0.26/+0.20 mV over the corners (CI) | -0.238/+0.142 mV | - | 156.3 |
@@ -827,7 +828,8 @@ signoff/pending; W 31 is the candidate for the next change.
   | score, tt (setting unchanged) | -0.005/-0.039 mV/K (CI) | -0.0049/-0.0389 mV/K | - | 321.5 |
 
   In tstep at tt every one of the 64 frequencies moves by at most 0.009 %
-  and every step by at most 0.011 points. The duty's per-period extremes
+  and every step by at most 0.011 points; at ff_hot the smallest step reads
+  0.5926 % against CI's 0.597 % over the corners. The duty's per-period extremes
   widen by up to 0.07 points (50.413 % at ff_hot against CI's 50.34 %
   over the corners, since a period's edges fall less exactly), far inside
   45-55 %.
