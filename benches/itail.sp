@@ -40,7 +40,7 @@ xlp1 vdd op vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 xln2 0 on 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2 vdd on vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .options klu
-.save v(op) v(on) v(vctrl) v(vref) @SAVE@
+.save v(op) v(on) v(vctrl) v(vref) v(@CS@) @SAVE@
 .control
 set temps = ( -40 27 85 )
 foreach k 1 2 3

@@ -112,7 +112,7 @@ set rc [catch {exec ngspice -b $run >$log 2>@1}]
 set fh [open $log r]
 set out [read $fh]
 close $fh
-set bad [regexp -nocase -line {^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted} $out what]
+set bad [regexp -nocase -line {^\s*(error|fatal)\y.*$|timestep too small|simulation\(s\) aborted} $out what]
 foreach line [split $out \n] {
     if {[regexp {^itail at } $line] || [regexp {^\s*(ratio_co_27|ratio_dev_pct)\s*=\s*\S+\s*$} $line]} {
         puts [string trim $line]

@@ -716,6 +716,12 @@ signoff/pending; W 31 is the candidate for the next change.
   arguments are positional. Fix: the Makefile passes `-` for a default.
   Block runs made that way were re-run with the temperature given or are not
   cited.
+- **itail never saw ngspice's errors.** Its log check used `\b`, a
+  backspace in a Tcl regular expression, so an `Error:` line passed (the
+  same fault as in benches/lib/ngpipe.tcl), and the deck's V_SD print read a
+  vector it had not saved. Fix: `\y`, and stage 1's tail node is saved
+  (signoff sim itail, tt, extracted core: no error, ratio_dev_pct
+  -1.8984/+0.8981 %, the figures of CI's last run).
 - **Post scripts took minutes** on 15 us records (a mean per period by a
   full pass each, the whole file re-read per column). Fix: one running
   integral, one read per file.
