@@ -19,32 +19,35 @@ prototype adds a common-source stage (MP3, MN3) between the first stage and
 the pass gate, and moves the first stage's output to M1's side so that the
 extra inversion keeps the loop's sign::
 
-                           VDD
-      +----------+----------+--------------+-------------+
-      |          |          |              |             |
-     MP2 ]-+----[ MP1      MP3 ]-- D1      |           MPASS ]-- G
-      |    |     |          |              |             |
-      D2 --+     D1 ---+    G ----+--------+--- G        VREF --+-- R202 --+-- R203 -- VSS
-      |          |     |    |     |                        |    |          |
- VBGF-[ M2   M1 ]-FB   |   MN3    +-- MZ/MZN -- Z2 -- Cc2 -+  MD1-3       FB
-      |          |     |    |     |
-      +-- TAIL --+     +----|-- Cc1 -- Z -- MZ/MZN -- G
-            |               |
-           MNT             VSS
-            |
-           VSS
+                                VDD
+            +--------+-----------+-----------------+
+            |        |           |                 |
+      D2 -[ MP2    MP1 ]- D2   MP3 ]- D1        MPASS ]- G
+            |        |           |                 |
+            D2       D1          G                VREF --- R202 --- FB --- R203 --- VSS
+            |        |           |                 |
+    VBGF -[ M2      M1 ]- FB   MN3 ]- IB         MD1-3 (to VSS)
+            |        |           |
+            +- TAIL -+          VSS
+                |
+               MNT ]- IB
+                |
+               VSS
 
-    VBG --+-- RF (res_high_po 0.35/200) --+-- VBGF
-          +-- MSU1, MSU2 (anti-parallel) -+
-                                          +-- MCF (MOS cap) -- VSS
+    Cc1      D1 ---||--- Z ---- MZ, MZN ---- G
+    Cc2    VREF ---||--- Z2 --- MZ2, MZN2 -- G
+
+    filter  VBG --+-- RF ------+-- VBGF --- MCF --- VSS
+                  +-- MSU1/2 --+
 
 Cc1 is the Miller capacitor around the new stage (D1 to G) and sets the
 dominant pole at D1. Cc2 is today's capacitor from VREF to G, grown, and
 splits the pass gate's pole from the output pole. Each has its own
 triode-MOS nulling pair (a pfet with its gate at VSS beside an nfet with its
 gate at VDD, as today). The pass gate is driven by MP3, whose source is VDD
-and whose gate (D1) sits on the VDD-referred mirror, so the pass gate is
-referred to VDD.
+and whose gate (D1) sits on the VDD-referred mirror, so we expect ripple on
+VDD to reach the pass gate nearly in common with MPASS's source. The gate's
+own rejection was not probed in the prototype runs.
 
 Devices
 -------
@@ -66,7 +69,7 @@ MP1, MP2 pfet_01v8_lvt    8/2           unchanged mirror, diode now on M2's side
 MP3      pfet_01v8_lvt    40/2 (5)      stage 2, five times MP2 so that 40 uA flows at D1 = D2
 MN3      nfet_01v8        200/1 (20)    stage 2 sink, 20 x MNB = 40 uA, matches MP3
 MZ, MZN  pfet/nfet lvt    1/0.5 each    Cc1's nulling pair, today's size
-Cc1      cap_mim_m3_1     60 x 60       about 7 pF, dominant pole; UGF = 0.6 gm1 / Cc1
+Cc1      cap_mim_m3_1     60 x 60       about 7 pF, dominant pole; UGF = 0.6 gm1/(2 pi Cc1)
 MZ2,MZN2 pfet/nfet lvt    1/0.5 each    Cc2's nulling pair
 Cc2      cap_mim_m3_1     45 x 45       about 4 pF, pass gate and output pole split
 MPASS    pfet_01v8_lvt    300/1 (30)    unchanged

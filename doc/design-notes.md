@@ -142,6 +142,17 @@ before a row may be called out of reach.
   filter changes the LDO's topology (a design review first), its time
   constant slows V_ref's start (startup, refstart), and 20 dB also needs
   about 7 dB more loop gain at 1 MHz. Best figure stays 1.5-5.5 dB.
+- **Supply rejection, attempt 2 (two-stage amplifier and VBG filter, deck
+  copies, not built).** A common-source stage of its own (16 uA tail, 40 uA
+  second stage, Miller capacitors D1 to G and VREF to G) and an RC filter on
+  VBG with anti-parallel lvt diodes across the resistor: psrr 24.1 dB (tt)
+  and 29.6 dB (ff_hot), but the phase margin is 2-37 deg at ss_cold and
+  43.5 deg at ff_hot code 0. Cause: the triode nulling pairs' resistance
+  moves with the pass gate's level (pfet gate drive 0.82 V at ss_cold, 1.52 V
+  at ff_hot). V_ref is also 35 mV low 5 us after the ramp (tt), because the
+  diodes leave about half a volt across the filter resistor to settle with
+  its time constant. Next: a tracking nulling resistor and a released
+  switch across the filter resistor (Regulator plan, "Next design step").
 
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
 
