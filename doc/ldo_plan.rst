@@ -157,9 +157,10 @@ Next design step
 ----------------
 
 The nulling resistors must track the second stage rather than the supply.
-We plan to bias each nulling device from a replica: a small pfet_01v8_lvt in
-triode whose gate sits one V_GS below a diode carrying a copy of MP3's
-current, so that R_Z follows 1/gm of MP3 over the corners. The sizes follow
+We plan to bias each nulling device from a replica: a pfet_01v8_lvt in
+triode whose gate drive is made equal to MP3's by a small diode-connected
+device carrying a fixed fraction of MP3's current, so that R_Z follows
+1/gm3 over the corners. The sizes follow
 from R_Z = (Cc1 + C_G)/(gm3 Cc1), with C_G the pass gate's capacitance (about
 3 pF). A second, simpler option is a longer pair in parallel with a
 res_high_po resistor that sets the floor. Both will be judged by the same
@@ -181,20 +182,29 @@ The release needs no timing signal and no port.
 The prototype does not yet meet the start-up row. In a transient of the
 reference and regulator with the IP's own load (1 us supply ramp, tt,
 code 32, prototype deck), V_ref at 5 us is 35.4 mV below its final value
-(1.2998 V) and 1.1 mV below it at 8 us. VBG itself is 9.8 mV low at 5 us,
-which alone is 16 mV at V_ref, so the filter adds about 19 mV. At about
-1.4 % of frequency per 10 mV of V_ref this is a 5 % error where the row
-allows 2 %. The diodes stop conducting with a body-affected threshold of
-roughly 0.5 V still across RF, and that part settles only with the filter's
-time constant. Two ways out will be prototyped next:
+(1.2998 V) and 1.1 mV below it at 8 us. The same deck with today's
+regulator has V_ref within 0.2 mV of final at 3 us and VBG settled at 5 us.
+With the filter, VBG itself is still 9.8 mV low at 5 us (16 mV at V_ref),
+so the filter slows the reference's own start as well as adding its time
+constant. We think the diodes and MCF load the reference's high-impedance
+output while they charge, but this was not probed. At about 1.4 % of
+frequency per 10 mV of V_ref, 35 mV is a 5 % error where the row allows 2 %.
+The diodes also stop conducting with a body-affected threshold of roughly
+0.5 V still across RF, and that part settles only with the filter's time
+constant. Two ways out will be prototyped next:
 
 - a switch across RF (an nfet_01v8_lvt, W/L 2/0.5) held on by a release
   signal made from V_ref itself: an inverter pair that releases once V_ref
   is above about 1.25 V, after which the filter has only the last 30 mV at
-  VBGF to settle (under 2 us at 0.45 us per time constant);
+  VBGF to settle (under 2 us at 0.45 us per time constant). The inverter's
+  threshold moves with the corner, so its release level is checked at all
+  three;
 - a smaller threshold in the diode path: the kit's native nfet_03v3_nvt
   as the diode pair leaves about 0.1 V across RF instead of 0.5 V, at the
   cost of a thick-oxide device and its larger area in a 1.8 V block.
+
+In both, VBG's own settling is checked in the same transient beside
+V_ref's.
 
 Either is checked with the same transient at all three corners and then
 with the startup, startup_ends and ref_start rows on the schematic.

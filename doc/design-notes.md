@@ -149,9 +149,10 @@ before a row may be called out of reach.
   and 29.6 dB (ff_hot), but the phase margin is 2-37 deg at ss_cold and
   43.5 deg at ff_hot code 0. Cause: the triode nulling pairs' resistance
   moves with the pass gate's level (pfet gate drive 0.82 V at ss_cold, 1.52 V
-  at ff_hot). V_ref is also 35 mV low 5 us after the ramp (tt), because the
-  diodes leave about half a volt across the filter resistor to settle with
-  its time constant. Next: a tracking nulling resistor and a released
+  at ff_hot). V_ref is also 35 mV low 5 us after the ramp (tt): the diodes
+  leave about half a volt across the filter resistor to settle with its
+  time constant, and VBG itself is 9.8 mV low at 5 us with the filter
+  (settled without it). Next: a tracking nulling resistor and a released
   switch across the filter resistor (Regulator plan, "Next design step").
 
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
