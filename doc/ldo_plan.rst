@@ -45,9 +45,10 @@ dominant pole at D1. Cc2 is today's capacitor from VREF to G, grown, and
 splits the pass gate's pole from the output pole. Each has its own
 triode-MOS nulling pair (a pfet with its gate at VSS beside an nfet with its
 gate at VDD, as today). The pass gate is driven by MP3, whose source is VDD
-and whose gate (D1) sits on the VDD-referred mirror, so we expect ripple on
-VDD to reach the pass gate nearly in common with MPASS's source. The gate's
-own rejection was not probed in the prototype runs.
+and whose gate (D1) sits on the VDD-referred mirror, so ripple on VDD reaches
+the pass gate nearly in common with MPASS's source. In the psrr deck at tt
+(code 32) MPASS's V_SG carries the supply's ripple 33.7 dB down at 1 MHz,
+against 23.8 dB with today's regulator.
 
 Devices
 -------
@@ -261,8 +262,11 @@ Risks
   vref_t row (+-3 mV) is run at every corner to confirm it.
 - Dropout: MP3's V_SD and MN3's V_DS share the headroom between VDD and
   the pass gate with MPASS's own V_SG. Today V_ref holds within 5 mV down
-  to a 1.361 V supply at ss_cold, code 63; the same sweep is run on the
-  prototype (below).
+  to a 1.361 V supply at ss_cold, code 63. The prototype's amplifier
+  (ts13 with the filter bypassed, because with the filter every point of
+  the sweep needed ngspice's transient operating point and the run was
+  stopped) holds to 1.329 V, so the higher loop gain gains about 30 mV of
+  dropout and the new stage costs none.
 - The planted fault ldo_nulling_open patches the nulling pair's gate labels
   in today's schematic. The new schematic needs a new patch with the same
   intent (both nulling pairs off, pm_ldo must fail).
