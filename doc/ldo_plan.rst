@@ -70,7 +70,7 @@ MP1, MP2 pfet_01v8_lvt    8/2           unchanged mirror, diode now on M2's side
 MP3      pfet_01v8_lvt    40/2 (5)      stage 2, five times MP2 so that 40 uA flows at D1 = D2
 MN3      nfet_01v8        200/1 (20)    stage 2 sink, 20 x MNB = 40 uA, matches MP3
 MZ, MZN  pfet/nfet lvt    1/0.5 each    Cc1's nulling pair, today's size
-Cc1      cap_mim_m3_1     60 x 60       about 7 pF, dominant pole; UGF = 0.6 gm1/(2 pi Cc1)
+Cc1      cap_mim_m3_1     60 x 60       about 7 pF, sets the dominant pole at D1
 MZ2,MZN2 pfet/nfet lvt    1/0.5 each    Cc2's nulling pair
 Cc2      cap_mim_m3_1     45 x 45       about 4 pF, pass gate and output pole split
 MPASS    pfet_01v8_lvt    300/1 (30)    unchanged
@@ -129,9 +129,9 @@ Above 1 MHz the loop falls slowly at ss_cold and steeply at ff_hot, which is
 what a nulling zero that moves with the corner does. The nulling pfets at G
 see 0.82 V of gate drive at ss/-40/1.62 and 1.52 V at ff/85/1.98 (the
 nfets 0.80 V and 0.46 V), so the pair's resistance spreads by a large
-factor between the corners. We saw the same effect
-at tt: Cc1's pair at 1/2 (four times the resistance) took the margin to
--59 deg, at 4/0.5 to -8 deg.
+factor between the corners. The margin is that sensitive at tt too: Cc1's
+pair at 1/2 (four times the resistance) took it to -59 deg, and at 4/0.5
+to -8 deg.
 
 Other variants run at tt (same decks, code 32):
 
@@ -150,9 +150,9 @@ ts13 with an 8 uA tail (ts15)                   76.1     4.77 MHz  15.5 dB     1
 
 With the 8 uA tail the margin is easy at tt and ss_cold code 0 has 49.2 deg
 (UGF 11.9 MHz), but psrr drops to 17.0 dB (tt) and 20.5 dB (ff_hot, where
-code 0 has only 39.8 deg), and the loop gain at 1 MHz is 15.2 dB at ss_cold. The loop gain at
-1 MHz has to be about 20 dB, so the tail stays at 16 uA and the spread of
-the nulling zero has to be removed instead.
+code 0 has only 39.8 deg), and the loop gain at 1 MHz is 15.2 dB at
+ss_cold. The loop gain at 1 MHz has to be about 20 dB, so the tail stays at
+16 uA and the spread of the nulling zero has to be removed instead.
 
 Next design step
 ----------------
@@ -161,8 +161,8 @@ The nulling resistors must track the second stage rather than the supply.
 We plan to bias each nulling device from a replica: a pfet_01v8_lvt in
 triode whose gate drive is made equal to MP3's by a small diode-connected
 device carrying a fixed fraction of MP3's current, so that R_Z follows
-1/gm3 over the corners. The sizes follow
-from R_Z = (Cc1 + C_G)/(gm3 Cc1), with C_G the pass gate's capacitance (about
+1/gm3 over the corners. The sizes start from
+R_Z = (Cc1 + C_G)/(gm3 Cc1), with C_G the pass gate's capacitance (about
 3 pF). A second, simpler option is a longer pair in parallel with a
 res_high_po resistor that sets the floor. Both will be judged by the same
 nine ldo_ac cases (three corners, codes 0, 32 and 63) and the three psrr
@@ -175,7 +175,8 @@ The filter's time constant is about 0.45 us at tt. The anti-parallel
 diode-connected lvt devices MSU1 and MSU2 across RF carry VBGF along with VBG
 while the two differ by more than one threshold, so during the supply ramp
 the filter does not hold VBGF back. The path releases itself: once the
-difference falls below about 0.4 V, both devices are off and the last part
+difference falls below about half a volt (the lvt threshold with body
+effect), both devices are off and the last part
 settles with RF and MCF. In steady state the ripple across RF is a few mV,
 far below a threshold, so the path does not touch the filter's rejection.
 The release needs no timing signal and no port.
@@ -204,11 +205,9 @@ constant. Two ways out will be prototyped next:
   as the diode pair leaves about 0.1 V across RF instead of 0.5 V, at the
   cost of a thick-oxide device and its larger area in a 1.8 V block.
 
-In both, VBG's own settling is checked in the same transient beside
-V_ref's.
-
-Either is checked with the same transient at all three corners and then
-with the startup, startup_ends and ref_start rows on the schematic.
+Either is checked with the same transient at all three corners, with
+VBG's own settling beside V_ref's, and then with the startup, startup_ends
+and ref_start rows on the schematic.
 
 Worst-corner stacks
 -------------------
