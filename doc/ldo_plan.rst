@@ -164,7 +164,10 @@ device carrying a fixed fraction of MP3's current, so that R_Z follows
 1/gm3 over the corners. The sizes start from
 R_Z = (Cc1 + C_G)/(gm3 Cc1), with C_G the pass gate's capacitance (about
 3 pF). A second, simpler option is a longer pair in parallel with a
-res_high_po resistor that sets the floor. Both will be judged by the same
+res_high_po resistor that sets the floor. A plain res_high_po of about
+5 kOhm (0.69/11) in place of Cc1's pair was run once, with the filter
+bypassed: 40.8 deg at tt (UGF 3.85 MHz) and 18.3 deg at ff_hot code 0, so
+that value is wrong and the resistor alone does not fix ff_hot. Both will be judged by the same
 nine ldo_ac cases (three corners, codes 0, 32 and 63) and the three psrr
 cases before the schematic is drawn.
 
@@ -248,6 +251,11 @@ Risks
 
 - Phase margin at ss_cold and at ff_hot code 0 (above). This is the
   open design step.
+- The filter is not outside the loop's dynamics. With VBG fed straight
+  to M2 the same amplifier has 68.6 deg at tt (UGF 8.22 MHz) against
+  63.0 deg with the filter, because M2's gate now sees about 180 kOhm and
+  follows the tail node through its C_GS. Every margin figure must come
+  from the netlist with the filter in place.
 - The filter's MOS capacitor at ss_cold: VBGF is 0.77 V and the lvt
   threshold rises at -40 C, so the capacitance can fall. A cap_mim_m3_1
   of the same value takes about four times the area.
