@@ -163,11 +163,31 @@ triode whose gate drive is made equal to MP3's by a small diode-connected
 device carrying a fixed fraction of MP3's current, so that R_Z follows
 1/gm3 over the corners. The sizes start from
 R_Z = (Cc1 + C_G)/(gm3 Cc1), with C_G the pass gate's capacitance (about
-3 pF). A second, simpler option is a longer pair in parallel with a
-res_high_po resistor that sets the floor. A plain res_high_po of about
-5 kOhm (0.69/11) in place of Cc1's pair was run once, with the filter
-bypassed: 40.8 deg at tt (UGF 3.85 MHz) and 18.3 deg at ff_hot code 0, so
-that value is wrong and the resistor alone does not fix ff_hot. Both will be judged by the same
+3 pF). A second, simpler option is a res_high_po resistor in place of Cc1's
+triode pair, which does not follow the pass gate's level at all. It was
+tried at three values (variants ts16-ts18, Cc2's pair unchanged):
+
+================================ ============ ============ ============== ===========
+Cc1's nulling resistor           tt, code 32  ff_hot, 0    ss_cold, 0/63  Filter
+================================ ============ ============ ============== ===========
+res_high_po 0.69/5.5, 2.5 kOhm   16.8 deg     -1.1 deg     not run        bypassed
+res_high_po 0.69/11, 5 kOhm      40.8 deg     18.3 deg     52.0 deg / -   bypassed
+res_high_po 0.69/22, 10 kOhm     71.4 deg     50.8 deg     66.0/73.7 deg  bypassed
+================================ ============ ============ ============== ===========
+
+With 10 kOhm (ts18nf) every ldo_ac case run so far meets 45 deg: tt
+68.4/71.4/74.6 deg, ff_hot 50.8/56.5/62.9 deg and ss_cold 66.0/68.6/73.7
+deg at codes 0/32/63, UGF 5.1-9.0 MHz. The loop gain at 1 MHz is
+19.6-22.0 dB at tt and ff_hot but 17.5-18.0 dB at ss_cold. With the filter
+in place (ts18) the tt margins are 66.0 and 67.5 deg (codes 0, 32), ff_hot
+code 0 is 53.1 deg, and psrr is 24.2 dB (tt) and 29.2 dB (ff_hot). At
+ss_cold with the filter, psrr is 19.8 dB (code 32), 0.2 dB short of the
+row, and the tail node sits at 0.21 V. This is the current best candidate, but note that the
+specification's block list names a triode-MOS nulling resistor, so a
+res_high_po there is a change of the specification for the review to
+decide. The tracking triode device above is the way that keeps to it.
+ss_cold needs about 1 dB more loop gain at 1 MHz (a 20 uA tail is the
+next step to try) without giving up the 45 deg at ff_hot code 0. Both will be judged by the same
 nine ldo_ac cases (three corners, codes 0, 32 and 63) and the three psrr
 cases before the schematic is drawn.
 

@@ -152,8 +152,12 @@ before a row may be called out of reach.
   at ff_hot). V_ref is also 35 mV low 5 us after the ramp (tt): the diodes
   leave about half a volt across the filter resistor to settle with its
   time constant, and VBG itself is 9.8 mV low at 5 us with the filter
-  (settled without it). Next: a tracking nulling resistor and a released
-  switch across the filter resistor (Regulator plan, "Next design step").
+  (settled without it). A fixed res_high_po of 10 kOhm in place of the
+  first capacitor's triode pair gives 50.8 deg or more in every ldo_ac case
+  run, and psrr 24.2/29.2/19.8 dB (tt/ff_hot/ss_cold); the specification
+  names a triode nulling resistor there, so a tracking triode device stays
+  the other route. Next: that choice, and a released switch across the
+  filter resistor (Regulator plan, "Next design step").
 
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
 
