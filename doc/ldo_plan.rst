@@ -123,7 +123,9 @@ ff_hot    73.8 dB   5.21 MHz  43.5/50.1/57.6    21.8 dB      29.6 dB    20.5 dB 
 
 So the prototype reaches the psrr row at tt and ff_hot, but not yet the
 phase margin at ss_cold (every code) or at ff_hot code 0. It is not ready to
-build. Note that the loop gain at 1 MHz is nearly the same at all three
+build. Variant ts18, the same with a fixed nulling resistor for Cc1, meets
+the margin in every case run and psrr at tt and ff_hot, and misses psrr at
+ss_cold by 0.2 dB (see "Next design step"). Note that the loop gain at 1 MHz is nearly the same at all three
 corners (19-22 dB) while the unity-gain frequency spreads from 5 to 19 MHz.
 Above 1 MHz the loop falls slowly at ss_cold and steeply at ff_hot, which is
 what a nulling zero that moves with the corner does. The nulling pfets at G
@@ -180,8 +182,10 @@ With 10 kOhm (ts18nf) every ldo_ac case run so far meets 45 deg: tt
 deg at codes 0/32/63, UGF 5.1-9.0 MHz. The loop gain at 1 MHz is
 19.6-22.0 dB at tt and ff_hot but 17.5-18.0 dB at ss_cold. With the filter
 in place (ts18) the tt margins are 66.0 and 67.5 deg (codes 0, 32), ff_hot
-code 0 is 53.1 deg, and psrr is 24.2 dB (tt) and 29.2 dB (ff_hot). At
-ss_cold with the filter, psrr is 19.8 dB (code 32), 0.2 dB short of the
+code 0 is 53.1 deg, and psrr is 24.2 dB (tt) and 29.2 dB (ff_hot). The
+ldo_ac deck at ss_cold with the filter (code 0) did not finish within
+eight minutes and was stopped, so ss_cold's margin with the filter is not
+known yet. At ss_cold with the filter, psrr is 19.8 dB (code 32), 0.2 dB short of the
 row, and the tail node sits at 0.21 V. This is the current best candidate, but note that the
 specification's block list names a triode-MOS nulling resistor, so a
 res_high_po there is a change of the specification for the review to
