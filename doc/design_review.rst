@@ -20,7 +20,9 @@ Rounds: the first review (R1-R12) read the plan before any circuit; the
 second (R13-R18) read the revised ring law after the first corner runs; the
 review cases S1-S3 came from a review of the first whole circuit; the third
 round (R19 on) read the corner plan (doc/corner_plan.rst) before any of it
-was built.
+was built. The fourth round (R28 on) read the
+regulator plan ("Regulator plan: two-stage error amplifier and VBG filter")
+before its schematic was drawn.
 
 .. contents::
    :local:
@@ -401,3 +403,95 @@ R14/R27 (matching the loads to M218; the replica's loads)
   The mismatch runs (drift_mc) use the kit's per-device draws on the
   extracted netlist, whose merged units keep their spread (mult scales
   the kit's 1/sqrt(w l mult)). Status: as R27.
+
+Fourth round: the two-stage LDO and the VBG filter
+--------------------------------------------------
+
+This round read the regulator plan, with its prototype netlists ts13 and
+ts18 (schematic regulator and reference, extracted core as load), before
+anything was drawn, and ran copies of the plan's prototype decks with the
+kit's corner models: tran (the startup bench's 1 us ramp with the IP's own
+load, code 32), psrr and ldo_ac. Every figure below names the variant it
+ran. Worked and found clean: the 20 uA tail the plan proposes next gives
+psrr 21.33 dB at ss_cold, code 32 (ts18 with MNT 100/1, nf 10), with the
+tail node at 0.199 V and V_ref moved by 0.46 mV, so it meets the stretch
+row by 1.3 dB. With the filter but without MSU1/2 the loop at ss_cold, code
+0, has 61.0 deg (UGF 9.31 MHz, loop gain 18.0 dB at 1 MHz). By hand, the
+switch's charge injection at release (about 4 fC into 2.5 pF, 1-2 mV on
+V_ref, decaying with the filter) and the filter's kT/C noise (41 uV rms at
+VBGF, 68 uV on V_ref, below 350 kHz, about 0.01 % of f) are small against
+the rows, and the current stays far inside 0.8 mA (the plan's prototype
+ldo_ac runs at tt, ts18 and ts18nf, 0.314 to 0.423 mA over codes 0 to 63).
+Not run by this round: vref_t's bow and the
+mismatch offsets of the new stages, the dropout sweep, the nine ldo_ac
+cases with the filter in place, the refstart 100 us ramp, a supply dip,
+start-up at tt and ff_hot with the switch, and the replica-biased triode
+nulling device, which is the plan's way to keep to the specification's
+triode-MOS nulling resistor. A res_high_po in its place would change the
+specification's block list, so ts18 cannot be built as it stands.
+
+R28 The filter capacitor loads the reference during start-up
+  Failing case (tran deck copy, ss_cold, code 32, ts18 with an
+  nfet_01v8_lvt 2/0.5 switch from VBG to VBGF and the detector of R29):
+  VBG is 0.672 V at 3 us and 0.7816 V at 5 us against 0.7910 V final,
+  because the reference's output now charges MCF's 2.5 pF through the
+  switch. V_ref is 325 mV low at 3 us and 34.0 mV low at 5 us (about
+  4.8 % of f at 1.4 % per 10 mV, against 2 %), and VBGF is 0.7709 V at
+  5 us. The same deck with ts18 unfiltered (ts18nf) has VBG at 0.7902 V at
+  3 us and V_ref within 0.70 mV at 3 us and 0.03 mV at 5 us; today's
+  regulator has V_ref 6.8 mV low at 3 us and within 0.03 mV at 5 us. The
+  plan's diode path (ts13, tt) already showed VBG 9.8 mV low at 5 us, and
+  the switch makes that loading worse, not better. Severity: locked
+  (startup at ss_cold). Fix: keep VBG unloaded while the filter charges,
+  for example by precharging VBGF from a follower of VBG (or a second
+  output leg of the reference) that is disconnected at release, so only
+  the follower's offset is left to settle through RF. Test: the tran deck
+  at three corners with VBG's and VBGF's settling beside V_ref's, then
+  startup, startup_ends and ref_start on the schematic. Status: open
+  (before build).
+
+R29 An inverter-pair release level follows VDD and the corner
+  Failing case (block deck, one inverter from VDD, input swept 0 to VDD):
+  pfet_01v8 10/0.15 with nfet_01v8 0.42/8 switches at 1.199 V (tt),
+  0.851 V (ss_cold) and 1.603 V (ff_hot). The four other sizings tried
+  (from 1/0.15 with 0.42/0.15 to 20/0.15 with 0.42/20) spread the same
+  way, 0.89/0.78/0.99 V up to 1.29/0.91/1.71 V, because the switching
+  point rides on VDD minus the pfet's threshold. At ff_hot V_ref settles
+  at 1.278 V, below the switching point, so the switch never opens: psrr
+  deck copy, ff_hot, code 32, ts18 with switch and detector, gives psrr
+  25.19 dB and VBGF's rejection 24.40 dB against 29.17 dB and 29.12 dB with
+  the filter working. At ss_cold the same detector releases at 1.54 us,
+  with V_ref near 0.85 V, which leaves R28's settling. No single sizing
+  releases between 1.25 V and 1.278 V at every corner. Severity: margin
+  (psrr at ff_hot holds with 5.2 dB) and locked through R28. Fix: refer the
+  release to the reference, not to VDD, for example a small comparator on
+  IB between FB and VBG with a built-in offset of some 10-20 mV. Test: the
+  detector's release level at three corners and at 1.62 and 1.98 V at tt,
+  then the psrr deck with the detector in place at every corner. Status:
+  open (before build).
+
+R30 The diode pair MSU1/2 stops the operating point at ss_cold
+  Failing case (ldo_ac deck copy, ss_cold, code 0, ts18): gmin stepping
+  and source stepping fail and the transient operating point had not
+  finished after seven minutes (the plan's prototype run); a copy with a .nodeset of every regulator
+  node at its psrr-deck value failed the same way and was stopped after
+  three minutes. The same deck without MSU1 and MSU2 (ts18nd) converges
+  at once and gives 61.0 deg. With the pair in place, pm_ldo at ss_cold
+  cannot be shown, and a check that cannot run fails. Severity: locked
+  (pm_ldo at ss_cold). Fix: leave the gate-to-terminal diodes out of the
+  filter and start it by R28's precharge. Test: ldo_ac at ss_cold, codes 0,
+  32 and 63, converging without the transient operating point. Status: open
+  (before build).
+
+R31 A native diode pair shunts RF at its short bins
+  Failing case (block deck, one diode-connected device with its source at
+  0.78 V, bulk at VSS and 10 mV across): nfet_03v3_nvt 2/0.5 reads
+  11.6 kOhm (tt), 117 kOhm (ss_cold) and 5.0 kOhm (ff_hot), so a pair of
+  them across the 180 kOhm RF moves the filter's pole more than tenfold at
+  tt and ff_hot. At 0.42/0.9, the longest bin the kit has, it reads
+  92 MOhm (tt) and 1.9 MOhm (ff_hot); nfet_01v8_lvt 1/1 reads above
+  11 GOhm at every corner. Severity: margin (the filter's rejection at
+  tt and ff_hot). Fix: if the native pair is used, 0.42/0.9 or longer
+  stacks, and its leftover voltage across RF at release checked at every
+  corner. Test: the psrr deck with VBGF's rejection at three corners.
+  Status: open (before build).
