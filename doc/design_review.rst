@@ -425,7 +425,7 @@ ldo_ac runs at tt, ts18 and ts18nf, 0.314 to 0.423 mA over codes 0 to 63).
 Not run by this round: vref_t's bow and the
 mismatch offsets of the new stages, the dropout sweep, the nine ldo_ac
 cases with the filter in place, the refstart 100 us ramp, a supply dip,
-start-up at tt and ff_hot with the switch, and the replica-biased triode
+start-up at tt with the switch, and the replica-biased triode
 nulling device, which is the plan's way to keep to the specification's
 triode-MOS nulling resistor. A res_high_po in its place would change the
 specification's block list, so ts18 cannot be built as it stands.
@@ -441,7 +441,11 @@ R28 The filter capacitor loads the reference during start-up
   3 us and V_ref within 0.70 mV at 3 us and 0.03 mV at 5 us; today's
   regulator has V_ref 6.8 mV low at 3 us and within 0.03 mV at 5 us. The
   plan's diode path (ts13, tt) already showed VBG 9.8 mV low at 5 us, and
-  the switch makes that loading worse, not better. Severity: locked
+  the switch makes that loading worse, not better. ts18 itself, with the
+  diodes, is worse again at ss_cold: VBG 0.529 V at 3 us and 20.4 mV low
+  at 5 us, V_ref 74.5 mV low at 5 us. At ff_hot the switch variant starts
+  in time (V_ref 2.98 mV low at 3 us, 0.01 mV at 5 us), but only because
+  its switch never opens there (R29). Severity: locked
   (startup at ss_cold). Fix: keep VBG unloaded while the filter charges,
   for example by precharging VBGF from a follower of VBG (or a second
   output leg of the reference) that is disconnected at release, so only
