@@ -1,16 +1,49 @@
-# tstep.tcl: the trim-step bench (rows trim_step, trim_up, trim_down). One
-# ngspice session at the corner's process: all 64 codes at 27 C and 1.8 V.
-# Prints step_pct for each of the 63 one-code steps (frequency change in %),
-# up_pct (how far code 63 reaches above 50 MHz) and down_pct (how far code 0
-# reaches below 50 MHz), both in %.
+# tstep.tcl: every trim code at 27 C and 1.8 V (rows trim_step, trim_up, trim_down)
 source [file join [file dirname [info script]] lib ipsweep.tcl]
 set target 50.0
-ipsweep::start
-set fs {}
-for {set code 0} {$code < 64} {incr code} {
-    lappend fs [dict get [ipsweep::point 27 1.8 $code] f_mhz]
+
+# codes FROM..TO in one session: a list of frequencies in MHz
+proc sweep {from to} {
+    ipsweep::start
+    set fs {}
+    for {set code $from} {$code <= $to} {incr code} {
+        lappend fs [dict get [ipsweep::point 27 1.8 $code] f_mhz]
+    }
+    ipsweep::close_session
+    return $fs
 }
-ipsweep::close_session
+
+# child: one line "codes F..." at the end
+if {[lindex $argv 0] eq "-codes"} {
+    lassign [lrange $argv 1 2] from to
+    puts "codes [sweep $from $to]"
+    exit 0
+}
+
+# Codes 32-63 run in a second session, a child process with a folder of
+# its own, so that a corner takes half the wall time.
+set upper [file join $env(SIGNOFF_DIR) codes_32_63]
+file mkdir $upper
+set here $env(SIGNOFF_DIR)
+set env(SIGNOFF_DIR) $upper
+set child [open "|[list [info nameofexecutable] [info script] -codes 32 63] 2>@1" r]
+set env(SIGNOFF_DIR) $here
+
+set fs [sweep 0 31]
+
+set high {}
+while {[gets $child line] >= 0} {
+    if {[regexp {^codes (.*)$} $line -> high]} continue
+    puts "upper half: $line"
+}
+if {[catch {close $child} err]} {
+    error "tstep: the session of codes 32-63 failed: $err"
+}
+if {[llength $high] != 32} {
+    error "tstep: the session of codes 32-63 returned [llength $high] frequencies, not 32"
+}
+lappend fs {*}$high
+
 foreach a [lrange $fs 0 end-1] b [lrange $fs 1 end] {
     puts [format "step_pct = %.4f" [meas::deviation_pct $b $a]]
 }
