@@ -922,7 +922,7 @@ be judged over this whole range, not at 1 MHz alone.
   idle at the end. This needs a whole CI run to measure and has not had
   one.
 
-  | bench, corner | figures, old setting | figures, this branch | CPU s, old | CPU s, new |
+  | bench, corner | figures, old setting | figures, new setting | CPU s, old | CPU s, new |
   |---|---|---|---|---|
   | one point, tt, code 32 | 49.4761 MHz | 49.4759 MHz | 15.4 | 11.3 |
   | trim, tt | code 34, err 0.2345 %, drift -1.5508/+0.2277 %, duty 49.972-50.291 % | code 34, err 0.2362 %, drift -1.5560/+0.2247 %, duty 49.962-50.340 % | 173.6 | 138.1 |
@@ -988,8 +988,8 @@ be judged over this whole range, not at 1 MHz alone.
   tests/ngpipe.test. The trim, tstep, model and score benches at tt print
   no error line and pass as before. benches/itail.tcl has the same
   pattern, and with `\y` its run fails on an error in its V_SD print
-  (the vector it reads is not saved); its judged ratio does not use it,
-  and it is left as it was (signoff/pending, itail_err_check).
+  (the vector it reads is not saved); both are mended (Benches, "itail
+  never saw ngspice's errors").
 - **`make conv` no longer ran.** benches/blk/conv.tcl built its netlist
   from the xschem leaves only, which lack tupclk_core since the core was
   drawn. Fix: it includes the reduced extraction that the benches
