@@ -4,113 +4,186 @@ K {}
 V {}
 S {}
 E {}
-T {tupclk_ldo: 1.30 V regulator for the oscillator core, two-stage Miller error amplifier.
-First stage: nfet_01v8_lvt pair M1 (gate FB) / M2 (gate VBG) with pfet_01v8_lvt mirror
-  MP1 (diode, on M1's side) / MP2; output G. Second stage: the pass device MPASS
-  (pfet_01v8_lvt, common source from VDD), output VREF.
-  FB up -> more current in MP1 -> G up -> VREF down: negative feedback through R202/R203.
-Bias: IB (2 uA sourced by tupclk_bmref's IB_LDO) into the diode MNB; MNT mirrors it x4:
-  8 uA tail, 4 uA a side.
-VREF = VBG (1 + R202/R203) = VBG x 5/3 (4 and 6 units of W=0.69 L=25): 0.779 V -> 1.298 V.
-  Divider about 126 kOhm, 10 uA.
-Compensation: Cc (cap_mim_m3_1 30 x 30 um, about 1.9 pF) from VREF to Z, and the triode
-  nulling resistor MZ (pfet_01v8_lvt, gate at VSS) in parallel with MZN (nfet_01v8_lvt,
-  gate at VDD) from Z to G: one of the two conducts wherever G sits (0.7 V at ss -40 C
-  full load, 1.75 V at ff 85 C light load). Rz above 1/gm(MPASS) puts the zero in the
-  left half plane; UGF = gm(M2) / Cc, about 3-4 MHz.
-Decap: MD1-MD3, nfet_01v8 W=20 L=20 each, gate at VREF: about 10 pF on VREF.
-Worst stack, ss -40 C 1.62 V: VBG 0.79 V - Vgs(M2) 0.56 V = tail 0.23 V (MNT Vds,
-  weak inversion, 4 Ut = 80 mV); D1 = 0.80 V; G at 0.73 V at 0.5 mA, so MPASS has
-  Vsg 0.89 V for its Vsd of 0.30 V. ff 85 C 1.98 V: tail 0.30 V, D1 1.45 V,
-  G 1.65 V at 50 uA (MP2 Vsd 0.33 V, saturated).}
--1200 -900 0 0 0.3 0.3 {}
-T {Sizes:
-MNB: nfet_01v8 W=10 L=1, 0.2 uA per square: the IB diode (about 0.6 V).
-MNT: nfet_01v8 W=40 L=1 nf=4: 4 x MNB, 8 uA tail.
-M1, M2: nfet_01v8_lvt W=20 L=2: weak inversion at 4 uA (gm about 110 uS); lvt so that
-  the tail keeps 0.23 V at VBG = 0.79 V, ss -40 C; L=2 for gain and offset.
-MP1, MP2: pfet_01v8_lvt W=8 L=2: 0.5 uA per square, near MPASS's density at 0.3 mA,
-  so that G sits near D1 at the core's load.
-MPASS: pfet_01v8_lvt W=300 L=1 nf=30: 0.5 mA within the 0.22 V dropout budget at
-  ss -40 C (0.12 V in the refldo_r2 block run);
-  L=1 for output resistance (loop gain about 50 dB).
-Cc: cap_mim_m3_1 W=30 L=30, about 1.9 pF: sets the unity-gain frequency with gm(M2).
-MZ, MZN: W=1 L=0.5 each: nulling resistor, a few kOhm.
-R202: res_high_po W=0.69 L=100 (4 units of 25); R203: W=0.69 L=150 (6 units).
-MD1-MD3: nfet_01v8 W=20 L=20: MOS decap, 3.4 pF each at Cox 8.5 fF/um2.} -1200 -150 0 0 0.3 0.3 {}
-C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -500 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -500 -320 0 0 {name=p3 lab=VBG}
-C {ipin.sym} -500 -280 0 0 {name=p4 lab=IB}
-C {opin.sym} -500 -240 0 0 {name=p5 lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNB L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l1 lab=IB}
-C {lab_pin.sym} -20 400 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 430 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNT L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=l5 lab=TAIL}
-C {lab_pin.sym} 180 400 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 220 430 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 220 400 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l9 lab=D1}
-C {lab_pin.sym} 180 200 0 0 {name=l10 lab=FB}
-C {lab_pin.sym} 220 230 0 0 {name=l11 lab=TAIL}
-C {lab_pin.sym} 220 200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l13 lab=G}
-C {lab_pin.sym} 380 200 0 0 {name=l14 lab=VBG}
-C {lab_pin.sym} 420 230 0 0 {name=l15 lab=TAIL}
-C {lab_pin.sym} 420 200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 180 -200 0 0 {name=l18 lab=D1}
-C {lab_pin.sym} 220 -170 0 0 {name=l19 lab=D1}
-C {lab_pin.sym} 220 -200 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 380 -200 0 0 {name=l22 lab=D1}
-C {lab_pin.sym} 420 -170 0 0 {name=l23 lab=G}
-C {lab_pin.sym} 420 -200 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MPASS L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 780 -200 0 0 {name=l26 lab=G}
-C {lab_pin.sym} 820 -170 0 0 {name=l27 lab=VREF}
-C {lab_pin.sym} 820 -200 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MZ L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l29 lab=G}
-C {lab_pin.sym} 580 0 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 620 30 0 0 {name=l31 lab=Z}
-C {lab_pin.sym} 620 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MZN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l33 lab=Z}
-C {lab_pin.sym} 580 200 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 620 230 0 0 {name=l35 lab=G}
-C {lab_pin.sym} 620 200 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 70 0 0 {name=l37 lab=VREF}
-C {lab_pin.sym} 800 130 0 0 {name=l38 lab=Z}
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=R202 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 70 0 0 {name=l39 lab=VREF}
-C {lab_pin.sym} 1000 130 0 0 {name=l40 lab=FB}
-C {lab_pin.sym} 980 100 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=R203 W=0.69 L=150 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l42 lab=FB}
-C {lab_pin.sym} 1000 330 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 980 300 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MD1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 1180 100 0 0 {name=l46 lab=VREF}
-C {lab_pin.sym} 1220 130 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 1220 100 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MD2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 70 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 1380 100 0 0 {name=l50 lab=VREF}
-C {lab_pin.sym} 1420 130 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 1420 100 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MD3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 1580 100 0 0 {name=l54 lab=VREF}
-C {lab_pin.sym} 1620 130 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 1620 100 0 0 {name=l56 lab=VSS}
+T {tupclk_ldo: 1.30 V regulator for the oscillator core} -1200 -1000 0 0 0.4 0.4 {}
+T {V_ref = VBGF x (1 + R202/R203) = 5/3 x 0.779 V. The error amplifier has two stages:
+the lvt pair M1/M2 into the mirror MP1/MP2 (output D1, on M1's side), then the
+common-source stage MP3/MN3 (output G), which drives the pass device MPASS.
+Stage 2 inverts, so FB up -> D1 down -> G up -> VREF down.
+Cc1 (G to D1, through the nulling pair MZ/MZN) sets the dominant pole at D1.
+Cc2 (VREF to G, through MZ2/MZN2) splits the pass gate's pole from the output's.
+MP3's source is VDD and its gate sits on the VDD-referred mirror, so supply
+ripple reaches the pass gate nearly in common with MPASS's source.
+VBG reaches M2 through the RF/MCF low-pass (about 300 kHz). While VBGF is low
+MIN is off and MIP holds MSW on and shorts RF, so VBGF rises with VBG; past
+about 0.5 V the switch opens and the rest settles through RF. MCF is kept at
+0.5 pF because VBG's own output is high impedance and a larger cap slows it.
+Worst stack, ss -40 C 1.62 V: tail 0.20 V (MNT, weak inversion), D1 0.73 V,
+G 0.82 V at code 32; MPASS V_SD 0.30 V.} -1200 -900 0 0 0.3 0.3 {}
+C {iopin.sym} -1100 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1100 -360 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -1100 -320 0 0 {name=p3 lab=VBG}
+C {ipin.sym} -1100 -280 0 0 {name=p4 lab=IB}
+C {opin.sym} -1100 -240 0 0 {name=p5 lab=VREF}
+T {RF: about 0.75 MOhm; with MCF and
+VBG's own output a pole near 300 kHz;
+longer slows the start at ss_cold} -920 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} -800 -200 0 0 {name=RF W=0.35 L=130 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -800 -230 0 1 {name=l1 lab=VBG}
+C {lab_pin.sym} -800 -170 0 1 {name=l2 lab=VBGF}
+C {lab_pin.sym} -820 -200 0 0 {name=l3 lab=VSS}
+T {MCF: MOS cap, about 0.5 pF, small
+because VBG's own output is high
+impedance and 2.5 pF slowed its start;
+lvt, inverted at VBGF 0.77 V, ss -40 C} -600 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 -200 0 0 {name=MCF L=15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -460 -230 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} -500 -200 0 0 {name=l5 lab=VBGF}
+C {lab_pin.sym} -460 -170 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} -460 -200 0 1 {name=l7 lab=VSS}
+T {MSW: shorts RF while VBGF is low;
+small, for little charge at release} -280 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -160 -200 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -140 -230 0 1 {name=l8 lab=VBG}
+C {lab_pin.sym} -180 -200 0 0 {name=l9 lab=EN}
+C {lab_pin.sym} -140 -170 0 1 {name=l10 lab=VBGF}
+C {lab_pin.sym} -140 -200 0 1 {name=l11 lab=VSS}
+T {MIP: long pull-up, about 1 uA; its
+gate at VSS, not VBGF, so it couples
+no supply ripple into the filter} -920 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 200 0 0 {name=MIP L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 170 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} -820 200 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} -780 230 0 1 {name=l14 lab=EN}
+C {lab_pin.sym} -780 200 0 1 {name=l15 lab=VDD}
+T {MIN: lvt, pulls EN down once VBGF
+passes about 0.5 V at every corner} -600 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 200 0 0 {name=MIN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -460 170 0 1 {name=l16 lab=EN}
+C {lab_pin.sym} -500 200 0 0 {name=l17 lab=VBGF}
+C {lab_pin.sym} -460 230 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} -460 200 0 1 {name=l19 lab=VSS}
+T {MNB: IB diode, 2 uA} 40 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 700 0 0 {name=MNB L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 670 0 1 {name=l20 lab=IB}
+C {lab_pin.sym} 140 700 0 0 {name=l21 lab=IB}
+C {lab_pin.sym} 180 730 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 180 700 0 1 {name=l23 lab=VSS}
+T {MNT: 10 x MNB, 20 uA tail
+for 19 dB of loop gain
+at 1 MHz at ss_cold} 360 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 700 0 0 {name=MNT L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 670 0 1 {name=l24 lab=TAIL}
+C {lab_pin.sym} 460 700 0 0 {name=l25 lab=IB}
+C {lab_pin.sym} 500 730 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 500 700 0 1 {name=l27 lab=VSS}
+T {M1, M2: weak inversion; lvt
+so the tail keeps 0.2 V at
+ss -40 C; L=2 for gain, offset} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 400 0 0 {name=M1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 370 0 1 {name=l28 lab=D1}
+C {lab_pin.sym} 140 400 0 0 {name=l29 lab=FB}
+C {lab_pin.sym} 180 430 0 1 {name=l30 lab=TAIL}
+C {lab_pin.sym} 180 400 0 1 {name=l31 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 400 0 0 {name=M2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 370 0 1 {name=l32 lab=D2}
+C {lab_pin.sym} 460 400 0 0 {name=l33 lab=VBGF}
+C {lab_pin.sym} 500 430 0 1 {name=l34 lab=TAIL}
+C {lab_pin.sym} 500 400 0 1 {name=l35 lab=VSS}
+T {MP1, MP2: mirror,
+diode on M2's side} 40 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -200 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 -230 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 140 -200 0 0 {name=l37 lab=D2}
+C {lab_pin.sym} 180 -170 0 1 {name=l38 lab=D1}
+C {lab_pin.sym} 180 -200 0 1 {name=l39 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -200 0 0 {name=MP2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 -230 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 460 -200 0 0 {name=l41 lab=D2}
+C {lab_pin.sym} 500 -170 0 1 {name=l42 lab=D2}
+C {lab_pin.sym} 500 -200 0 1 {name=l43 lab=VDD}
+T {MP3: stage 2, 40 uA;
+same L as MP2 for D1 = D2} 680 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MP3 L=2 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 780 -200 0 0 {name=l45 lab=D1}
+C {lab_pin.sym} 820 -170 0 1 {name=l46 lab=G}
+C {lab_pin.sym} 820 -200 0 1 {name=l47 lab=VDD}
+T {MN3: 20 x MNB, 40 uA} 680 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MN3 L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l48 lab=G}
+C {lab_pin.sym} 780 700 0 0 {name=l49 lab=IB}
+C {lab_pin.sym} 820 730 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 820 700 0 1 {name=l51 lab=VSS}
+T {MZN, MZ: Cc1's nulling resistor,
+about 10 kOhm at every corner.
+At D1 the nfet's V_GS is MP3's V_SG
+and the pfet's is VDD minus it:
+one gains what the other loses} 1000 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 100 0 0 {name=MZN L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 70 0 1 {name=l52 lab=D1}
+C {lab_pin.sym} 1100 100 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 1140 130 0 1 {name=l54 lab=Z}
+C {lab_pin.sym} 1140 100 0 1 {name=l55 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 100 0 0 {name=MZ L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 70 0 1 {name=l56 lab=Z}
+C {lab_pin.sym} 1420 100 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 1460 130 0 1 {name=l58 lab=D1}
+C {lab_pin.sym} 1460 100 0 1 {name=l59 lab=VDD}
+T {CC1: about 7 pF,
+dominant pole at D1} 1000 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 400 0 0 {name=CC1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 1 {name=l60 lab=G}
+C {lab_pin.sym} 1120 430 0 1 {name=l61 lab=Z}
+T {MZN2, MZ2: Cc2's nulling pair,
+one conducts for G anywhere
+from 0.7 to 1.75 V} 1640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 100 0 0 {name=MZN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 70 0 1 {name=l62 lab=Z2}
+C {lab_pin.sym} 1740 100 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 1780 130 0 1 {name=l64 lab=G}
+C {lab_pin.sym} 1780 100 0 1 {name=l65 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 100 0 0 {name=MZ2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 70 0 1 {name=l66 lab=G}
+C {lab_pin.sym} 2060 100 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 2100 130 0 1 {name=l68 lab=Z2}
+C {lab_pin.sym} 2100 100 0 1 {name=l69 lab=VDD}
+T {CC2: about 4 pF, splits the
+pass gate's pole from VREF's} 1640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 400 0 0 {name=CC2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 370 0 1 {name=l70 lab=VREF}
+C {lab_pin.sym} 1760 430 0 1 {name=l71 lab=Z2}
+T {MPASS: 0.5 mA within 0.22 V
+of dropout at ss -40 C;
+L=1 for output resistance} 1000 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -200 0 0 {name=MPASS L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 -230 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 1100 -200 0 0 {name=l73 lab=G}
+C {lab_pin.sym} 1140 -170 0 1 {name=l74 lab=VREF}
+C {lab_pin.sym} 1140 -200 0 1 {name=l75 lab=VDD}
+T {R202, R203: 4 and 6 units
+of L=25, V_ref = 5/3 VBGF} 1320 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 -200 0 0 {name=R202 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 -230 0 1 {name=l76 lab=VREF}
+C {lab_pin.sym} 1440 -170 0 1 {name=l77 lab=FB}
+C {lab_pin.sym} 1420 -200 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1760 -200 0 0 {name=R203 W=0.69 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1760 -230 0 1 {name=l79 lab=FB}
+C {lab_pin.sym} 1760 -170 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 1740 -200 0 0 {name=l81 lab=VSS}
+T {MD1-MD3: VREF decap,
+3.4 pF each} 1960 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -200 0 0 {name=MD1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 -230 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 2060 -200 0 0 {name=l83 lab=VREF}
+C {lab_pin.sym} 2100 -170 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 2100 -200 0 1 {name=l85 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MD2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -230 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 2380 -200 0 0 {name=l87 lab=VREF}
+C {lab_pin.sym} 2420 -170 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 2420 -200 0 1 {name=l89 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 -200 0 0 {name=MD3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 -230 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 2700 -200 0 0 {name=l91 lab=VREF}
+C {lab_pin.sym} 2740 -170 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 2740 -200 0 1 {name=l93 lab=VSS}

@@ -26,13 +26,13 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 | trim step (trim_step) | 0.5-0.8 % | 0.597-0.683 % | tstep, all | extracted |
 | drift after trim (drift) | +-5 % | -1.62 % (85 C, 1.62 V) | trim, ff_hot | extracted |
 | drift, 20 samples (drift_mc, stretch) | +-3 % | -2.15 % | trim, tt | extracted |
-| start-up from 5 us (startup) | +-2 % | 0.058 % | startup, ss_cold | extracted |
+| start-up from 5 us (startup) | +-2 % | -0.87 % | startup, ss_cold | extracted |
 | duty (duty) | 45-55 % | 50.39 % | clk, ff_hot | extracted |
-| supply current (idd) | <= 0.8 mA | 0.301 mA | clk, tt | extracted |
-| LDO phase margin (pm_ldo) | >= 45 deg | 83.0 deg | ldo_ac, ff_hot | extracted load |
+| supply current (idd) | <= 0.8 mA | 0.355 mA | clk, tt | extracted |
+| LDO phase margin (pm_ldo) | >= 45 deg | 60.9 deg | ldo_ac, ff_hot | extracted load |
 | counter code (count16) | +-1 count | -0.19 | cnt, ff_hot | extracted |
-| 1 MHz supply ripple (ripple) | +-0.5 % | -1.12 %, missed | ripple, ss_cold | extracted |
-| LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 1.5 dB, missed | ldo_psrr, ss_cold | extracted load |
+| 1 MHz supply ripple (ripple) | +-0.5 % | no figure, missed | ripple, ss_cold | extracted |
+| LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 23.0 dB | ldo_psrr, ss_cold | extracted load |
 
 "Extracted" means the drawn core (compensation cell, replica, ring) as its
 extraction, with the reference, LDO, converter and test mux as schematics
@@ -59,9 +59,9 @@ faults (two in circuits, one in the layout, one in the logic) are each
 caught. The datasheet is doc/datasheet.md. Open (signoff/pending): the
 project's score row at ff_hot and its tail-ratio row (itail), the supply
 ripple row (ripple), sigma(f) before trim against its 2 % aim, the LDO's
-supply rejection (stretch) and CI's time. The ripple row waits for a better
-LDO, because V_ref carries 53-84 % of a 1 MHz supply ripple and the ring
-follows V_ref. This is not a signed-off release.
+dropout and CI's time. The two-stage LDO meets the rejection row and
+the ripple row at tt, but at ss_cold V_ref does not settle in time for the
+ripple bench's sine. This is not a signed-off release.
 
 ![The drawn core](doc/layout.png)
 
@@ -78,7 +78,11 @@ Figures of the whole sign-off run in CI's `.ci/run` on a clean clone of
 this design (`signoff run signoff/tupclk_core.toml` and `signoff run
 signoff/tupclk.toml`), worst over the corners tt (27 C, 1.8 V), ss_cold
 (ss, -40 C, 1.62 V, resistors and caps high) and ff_hot (ff, 85 C, 1.98 V,
-resistors and caps low) unless a corner is named. The ripple row is newer
+resistors and caps low) unless a corner is named. The regulator's rows (pm_ldo, pm_ldo_ends, psrr, idd, ripple, startup at
+ss_cold) come
+from `signoff sim` of the two-stage regulator at each corner named; the
+other rows are from the run before that change and are to be run again.
+The ripple row is newer
 than that run, and its figures come from `signoff sim signoff/tupclk.toml
 ripple --corner C` at each corner, two runs at once (146 CPU s at tt,
 160 s at ss_cold and 179 s at ff_hot, each a three-point trim search and
@@ -96,17 +100,17 @@ before the core was drawn are kept in doc/design-notes.md (The drawn core).
 | f_typ | 47.5-52.5 MHz at tt | 49.49 MHz (clk, tt) | extracted | met |
 | f_run | 35-65 MHz | 44.30 (ss_cold) to 53.88 MHz (ff_hot) (clk, code 32) | extracted | met |
 | duty | 45-55% | 50.16-50.39% (clk, ff_hot worst) | extracted | met |
-| idd | <= 0.8 mA at tt | 0.301 mA (clk, tt) | extracted | met |
+| idd | <= 0.8 mA at tt | 0.355 mA (clk, tt) | extracted | met |
 | trim | +-1% | +0.23% (tt, code 34), +0.03% (ss_cold, code 49), -0.21% (ff_hot, code 16) (trim) | extracted | met |
 | trim_step | 0.5-0.8% | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) | extracted | met |
 | trim_up | >= 3% | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | met |
 | trim_down | >= 3% | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) | extracted | met |
 | drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | met (aim +-2% met) |
 | drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.56% (trim, tt samples; codes 22-47) | extracted | met |
-| pm_ldo | >= 45 deg | 83.0 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | met |
+| pm_ldo | >= 45 deg | 60.9 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | met |
 | pm_rep | >= 45 deg | 84.5 deg worst (rep_ac, tt) | extracted | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 1.5 dB (ss_cold), 3.5 dB (tt), 5.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | missed, stretch (attempt 1 recorded; signoff/pending) |
-| startup | +-2% from 5 us | 0.058% worst (startup, ss_cold; 10 us at 200 ps) | extracted | met |
+| psrr (stretch) | >= 20 dB at 1 MHz | 23.0 dB (ss_cold), 24.7 dB (tt), 25.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | met |
+| startup | +-2% from 5 us | -0.87% worst (startup, ss_cold; 10 us at 200 ps) | extracted | met |
 | ref_start | 0.98-1.02 | 0.9999-1.0001 (refstart) | schematic | met |
 | observe | +-2 mV | -0.040 mV worst (tmode, tt) | extracted | met |
 | force | +-1% | -0.056% worst (tmode, tt) | extracted | met |
@@ -117,13 +121,13 @@ before the core was drawn are kept in doc/design-notes.md (The drawn core).
 | flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | met |
 | flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | met |
 | duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.89-50.34% (trim) | extracted | met |
-| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 79.6 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
+| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 56.4 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
 | pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | met |
-| startup_ends (project) | +-2% at codes 0, 63 | 0.097% worst (startup, ss_cold, code 63) | extracted | met |
+| startup_ends (project) | +-2% at codes 0, 63 | -0.85% worst (startup, ss_cold, code 63) | extracted | met |
 | vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | met |
 | score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot (pending; three attempts recorded) |
 | itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed (pending) |
-| ripple (project) | +-0.5% (aim +-0.2%) | -0.64/+0.64% (tt, code 34), -1.12/+1.07% (ss_cold, code 49), -0.43/+0.43% (ff_hot, code 16) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at tt and ss_cold (pending) |
+| ripple (project) | +-0.5% (aim +-0.2%) | -0.08/+0.11% (tt, code 34); ss_cold stops before its sine (V_ref not settled); ff_hot FFH (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at ss_cold (pending) |
 
 Planted faults (signoff's faults check: each, patched into a copy, must
 fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the

@@ -159,6 +159,78 @@ before a row may be called out of reach.
   the other route. Next: that choice, and a released switch across the
   filter resistor (Regulator plan, "Next design step").
 
+- **Supply rejection, attempt 3 (built).** The regulator now has the
+  two-stage amplifier of attempt 2 with a 20 uA tail (MNT 100/1), a triode
+  nulling pair for CC1 that sits at D1, and a VBG filter of 0.75 MOhm
+  (res_xhigh_po 0.35/130) and 0.5 pF (MCF) with a start-up switch. Figures
+  below, before and after, come from `signoff sim` of ldo_ac and ldo_psrr
+  (schematic regulator and reference, extracted load, code 32 unless
+  named); the loop gain at 1 MHz and the current come from deck copies of
+  the same benches with the built netlist.
+
+  | figure | before (ss_cold/tt/ff_hot) | after (ss_cold/tt/ff_hot) |
+  |---|---|---|
+  | loop gain at 1 kHz | 49.5/49.9/47.7 dB | 78.9/79.2/73.7 dB |
+  | loop gain at 1 MHz | not run/10.5 dB/not run | 18.0/20.6/22.4 dB |
+  | UGF | 3.05/3.58/4.21 MHz | 7.58/9.90/6.82 MHz |
+  | phase margin, codes 0/32/63 | 113.8/110.6/106.0, 93.1/96.0/98.0, 79.6/83.0/85.9 deg | 64.2/68.5/75.0, 64.1/62.7/60.9, 56.4/60.9/66.4 deg |
+  | psrr at 1 MHz | 1.5/3.5/5.5 dB | 23.0/24.7/25.5 dB |
+  | start-up, worst period from 5 us | 0.058 % (all corners, codes 0/32/63) | -0.87 % (ss_cold, codes 0/32/63) |
+  | IP supply current, code 32 | 0.246/0.312/0.396 mA | 0.285/0.367/0.468 mA |
+
+  CC1's nulling pair (MZN nfet_01v8_lvt with its gate at VDD, MZ
+  pfet_01v8_lvt with its gate at VSS, 1.5/1 each) sits at D1 rather than
+  at G. There the nfet's V_GS is MP3's own V_SG and the pfet's V_SG is
+  VDD minus it, so as the corner weakens one device it strengthens the
+  other. At 1/1 each the pair read 15.3, 18.8 and 15.3 kOhm (ss_cold, tt,
+  ff_hot; operating point of the psrr deck copy) while gm of MP3 stayed at
+  0.30 mS, and it does not depend on the load code, because D1 is set by
+  MP3's current alone.
+
+  The start-up figure comes from `signoff sim` of startup at ss_cold
+  (-0.87 % at code 32, -0.85 % at code 63, -0.82 % at code 0, V_CTRL
+  settled from 6.2-6.3 us): the filter's last part still settles after
+  5 us, so the row keeps about 1.1 % of its 2 %. The dropout of the new
+  regulator is not known (signoff/pending). With the new regulator
+  `signoff sim` of clk at tt gives 49.43 MHz, duty 50.15-50.17 % and
+  0.355 mA (0.301 mA before), refstart at tt 0.99998, and ripple at tt
+  -0.08/+0.11 % (-0.64/+0.64 % before).
+- **The ripple bench at ss_cold cannot start its sine.** `signoff sim` of
+  ripple at ss_cold stops with "V_ref before the sine: not settled within
+  0.1 mV for 0.21 us": from the operating point the ring's start pulls
+  V_ref to 1.313 V at 50 ns, and V_ref then still wanders by about
+  0.2 mV (1.3201-1.3203 V) up to 0.6 us, where the old regulator had
+  settled by 0.3 us. Cause, not yet probed: a slow settling part of the
+  two-stage loop (the dominant pole at D1 with CC1's zero). Fix: none yet,
+  so the ripple row has no figure at ss_cold.
+- **Tracking nulling device by a replica, no headroom at ss_cold.** A
+  triode pfet at D1 whose gate sat one replica V_SG below a diode copy of
+  MP3 (MP10 4/2 and MP11 1/2 in series, 4 uA): at ss/-40/1.62 the two
+  V_SG's left 7 mV for the current sink, which fell into triode, and the
+  nulling device read 4.8 MOhm. Cause: two pfet_01v8_lvt gate drives of
+  0.7-0.9 V each do not fit under 1.62 V. Fix: the complementary pair at
+  D1 above.
+- **The filter capacitor slowed the reference itself.** With MCF at 2.5 pF
+  (20/15) and the switch on, V_ref was 34.7 mV low at 5 us at tt and VBG
+  9.7 mV low (tran deck copy). Cause: VBG is a high-impedance output (a
+  current into R2A, R2B and MN3 of the reference), so MCF added a slow time
+  constant to VBG's own start. Fix: MCF 4/15 (0.5 pF) with a longer
+  res_xhigh_po, V_ref 1.9 mV low at 5 us (tt) with VBG settled.
+- **A release detector on VREF never closed at ss_cold.** An inverter from
+  VDD with VREF at its input: during the ramp V_ref follows VDD before the
+  reference starts, so the switch opened early, and at ss_cold it never
+  closed at all (V_ref 19.1 mV low at 5 us). Cause: the switching point
+  rides on VDD minus the pfet's threshold. Fix: the detector reads VBGF on
+  an lvt nfet (MIN), so the switch opens once VBGF passes about 0.5 V.
+- **The detector's pfet coupled the supply into VBGF.** With MIP's gate on
+  VBGF, psrr fell to 21.8 dB at tt and 21.9 dB at ff_hot (ldo_psrr).
+  Cause: MIP's gate capacitance to its source at VDD against 0.5 pF of
+  MCF. Fix: MIP is a long pull-up with its gate at VSS (0.42/20),
+  24.7 dB at tt.
+- **The filter against the start-up row.** With res_xhigh_po L=160 V_ref
+  was 12.4 mV low at 5 us at ss_cold, with L=100 1.8 mV but psrr only
+  20.3 dB at ss_cold (deck copies). L=130 is the compromise.
+
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
 
 - **NMOS gate-to-VSS load cap depleted** below its Vt (0.5 V), over the low
@@ -827,8 +899,10 @@ extracted core, two runs at once. The LDO passes 53-84 % of the ripple to
 V_ref, as the psrr stretch row says (1.5-5.5 dB at 1 MHz), and the ring
 follows V_ref. The static figure (0.33 %/V at tt) would predict 0.007 % for
 20 mV, under a hundredth of what the ripple does, so a slow supply sweep
-says nothing about this case. The row is missed at tt and ss_cold and
-waits for more LDO rejection at 1 MHz.
+says nothing about this case. The row was missed at tt and ss_cold and
+waited for more LDO rejection at 1 MHz. With the two-stage regulator
+(Regulator, attempt 3) `signoff sim` of ripple gives -0.08/+0.11 % at tt
+(trimmed code 34); ss_cold's run stops before its sine (Regulator).
 
 The sweep over the ripple's frequency (`make ripple-sweep`, tt, code 34,
 two sessions, 15.6 minutes and 30.8 CPU minutes) puts the worst case near
