@@ -124,10 +124,10 @@ before the core was drawn are kept in doc/design-notes.md (The drawn core).
 | pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 56.4 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
 | pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | met |
 | startup_ends (project) | +-2% at codes 0, 63 | -0.85% worst (startup, ss_cold, code 63) | extracted | met |
-| vref_t (project) | +-3 mV | -0.26/+0.20 mV worst (vref_t) | extracted load | met |
+| vref_t (project) | +-3 mV | -0.62/+0.45 mV (vref_t, tt; ss_cold and ff_hot not run since the regulator change) | extracted load | met at tt |
 | score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot (pending; three attempts recorded) |
 | itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed (pending) |
-| ripple (project) | +-0.5% (aim +-0.2%) | -0.08/+0.11% (tt, code 34); ss_cold stops before its sine (V_ref not settled); ff_hot FFH (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at ss_cold (pending) |
+| ripple (project) | +-0.5% (aim +-0.2%) | -0.08/+0.11% (tt, code 34); ss_cold stops before its sine (V_ref not settled), -0.06/+0.08% (ff_hot, code 17) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at ss_cold (pending) |
 
 Planted faults (signoff's faults check: each, patched into a copy, must
 fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the

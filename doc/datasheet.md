@@ -102,8 +102,8 @@ limit is the specification's (signoff/tupclk.limits.toml) or the project's
 own (signoff/tupclk.toml). The two 1 MHz ripple rows are newer than that
 run and come from `signoff sim` of the ripple bench at each corner. The
 regulator's rows (supply rejection, LDO phase margin, supply current,
-start-up, 1 MHz ripple) come from `signoff sim` after the two-stage
-regulator was built; start-up was run at ss_cold only, and the other rows
+start-up, 1 MHz ripple, V_ref) come from `signoff sim` after the two-stage
+regulator was built; start-up was run at ss_cold only, V_ref at tt only, and the other rows
 are from the run before that change.
 
 | parameter | conditions | min | typ (tt) | max | unit | limit | run |
@@ -118,13 +118,13 @@ are from the run before that change.
 | drift after trim, mismatch | 20 samples at tt, each trimmed (codes 22-47) | -2.15 | | +1.56 | % | +-3 (stretch) | trim, ext., mismatch |
 | frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 4.15 (mean 48.95 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
 | supply sensitivity | 27 C, 1.62-1.98 V, trimmed code | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (doc/ds_supply.txt), ext. |
-| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 43 (ff_hot) | 64 | 109 (ss_cold) | %/V | - | ripple, ext. |
-| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | no figure (ss_cold) | -0.08/+0.11 | FFH | % | +-0.5 (missed at ss_cold) | ripple, ext. |
+| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 6.8 (ff_hot) | 9.6 | no figure (ss_cold) | %/V | - | ripple, ext. |
+| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | no figure (ss_cold) | -0.08/+0.11 | -0.06/+0.08 (ff_hot) | % | +-0.5 (missed at ss_cold) | ripple, ext. |
 | duty cycle | code 32, every settled period at VDD/2 | 50.16 | 50.16-50.17 | 50.39 (ff_hot) | % | 45-55 | clk, ext. |
 | duty cycle, trimmed | trimmed code, the nine drift points | 49.89 (ss_cold) | 49.97-50.29 | 50.34 (ff_hot) | % | 45-55 | trim, ext. |
 | supply current | tt, code 32, test mode off, 50 fF on CLK_OUT | | 0.355 | | mA | <= 0.8 | clk, ext. |
-| V_ref | 27 C, the corner's process and supply | 1.2793 (ff_hot) | 1.3002 | 1.3209 (ss_cold) | V | - | vref_t, sch. LDO, ext. load |
-| V_ref over temperature | -40 and 85 C against 27 C | -0.256 (tt) | -0.256/+0.090 | +0.196 (ff_hot) | mV | +-3 | vref_t, sch. LDO, ext. load |
+| V_ref | 27 C, the corner's process and supply | not run | 1.2992 | not run | V | - | vref_t, sch. LDO, ext. load |
+| V_ref over temperature | -40 and 85 C against 27 C | not run | -0.62/+0.45 | not run | mV | +-3 | vref_t, sch. LDO, ext. load |
 | supply rejection | VDD to V_ref at 1 MHz, the IP's own load | 23.0 (ss_cold) | 24.7 | 25.5 (ff_hot) | dB | 20 (stretch) | ldo_psrr, sch. LDO, ext. load |
 | LDO phase margin | the IP's own load, codes 0, 32, 63 | 56.4 (ff_hot, code 0) | 60.9-64.1 | 75.0 (ss_cold, code 63) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
 | replica loop phase margin | codes 0, 32, 63 | 84.1 (tt, code 0) | 84.1-84.9 | 85.3 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |

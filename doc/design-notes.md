@@ -193,8 +193,14 @@ before a row may be called out of reach.
   5 us, so the row keeps about 1.1 % of its 2 %. The dropout of the new
   regulator is not known (signoff/pending). With the new regulator
   `signoff sim` of clk at tt gives 49.43 MHz, duty 50.15-50.17 % and
-  0.355 mA (0.301 mA before), refstart at tt 0.99998, and ripple at tt
-  -0.08/+0.11 % (-0.64/+0.64 % before).
+  0.355 mA (0.301 mA before), refstart at tt 0.99998, vref_t at tt
+  -0.62/+0.45 mV (-0.26/+0.09 mV before), and ripple -0.08/+0.11 % at tt
+  and -0.06/+0.08 % at ff_hot (-0.64/+0.64 % and -0.43/+0.43 % before).
+  The planted fault ldo_nulling_open now turns CC1's pair off, and
+  ldo_ac on a patched copy gives -99.2 deg at tt (codes 0/63: -95.4 and
+  -102.2 deg). Turning both pairs off is no fault for the bench: the loop
+  then crosses 0 dB with its phase wrapped and reads 232.7 deg (deck
+  copy, tt).
 - **The ripple bench at ss_cold cannot start its sine.** `signoff sim` of
   ripple at ss_cold stops with "V_ref before the sine: not settled within
   0.1 mV for 0.21 us": from the operating point the ring's start pulls
