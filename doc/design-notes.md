@@ -171,11 +171,11 @@ before a row may be called out of reach.
   | figure | before (ss_cold/tt/ff_hot) | after (ss_cold/tt/ff_hot) |
   |---|---|---|
   | loop gain at 1 kHz | 49.5/49.9/47.7 dB | 78.9/79.2/73.7 dB |
-  | loop gain at 1 MHz | not run/10.5 dB/not run | 18.0/20.6/22.4 dB |
+  | loop gain at 1 MHz | not run/10.5 dB/not run | 18.0/20.7/22.4 dB |
   | UGF | 3.05/3.58/4.21 MHz | 7.58/9.90/6.82 MHz |
   | phase margin, codes 0/32/63 | 113.8/110.6/106.0, 93.1/96.0/98.0, 79.6/83.0/85.9 deg | 64.2/68.5/75.0, 64.1/62.7/60.9, 56.4/60.9/66.4 deg |
   | psrr at 1 MHz | 1.5/3.5/5.5 dB | 23.0/24.7/25.5 dB |
-  | start-up, worst period from 5 us | 0.058 % (all corners, codes 0/32/63) | -0.87 % (ss_cold, codes 0/32/63) |
+  | start-up, worst period from 5 us | 0.058 % (code 32), 0.097 % (code 63), both ss_cold | -0.87 % (ss_cold, codes 0/32/63) |
   | IP supply current, code 32 | 0.246/0.312/0.396 mA | 0.285/0.367/0.468 mA |
 
   CC1's nulling pair (MZN nfet_01v8_lvt with its gate at VDD, MZ
