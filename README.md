@@ -79,7 +79,7 @@ this design (`signoff run signoff/tupclk_core.toml` and `signoff run
 signoff/tupclk.toml`), worst over the corners tt (27 C, 1.8 V), ss_cold
 (ss, -40 C, 1.62 V, resistors and caps high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and caps low) unless a corner is named. The regulator's rows (pm_ldo, pm_ldo_ends, psrr, idd, ripple, startup at
-ss_cold) come
+ss_cold and tt) come
 from `signoff sim` of the two-stage regulator at each corner named; the
 other rows are from the run before that change and are to be run again.
 The ripple row is newer

@@ -103,7 +103,7 @@ own (signoff/tupclk.toml). The two 1 MHz ripple rows are newer than that
 run and come from `signoff sim` of the ripple bench at each corner. The
 regulator's rows (supply rejection, LDO phase margin, supply current,
 start-up, 1 MHz ripple, V_ref) come from `signoff sim` after the two-stage
-regulator was built; start-up was run at ss_cold only, V_ref at tt only, and the other rows
+regulator was built; start-up was run at ss_cold and tt, V_ref at tt only, and the other rows
 are from the run before that change.
 
 | parameter | conditions | min | typ (tt) | max | unit | limit | run |
@@ -128,7 +128,7 @@ are from the run before that change.
 | supply rejection | VDD to V_ref at 1 MHz, the IP's own load | 23.0 (ss_cold) | 24.7 | 25.5 (ff_hot) | dB | 20 (stretch) | ldo_psrr, sch. LDO, ext. load |
 | LDO phase margin | the IP's own load, codes 0, 32, 63 | 56.4 (ff_hot, code 0) | 60.9-64.1 | 75.0 (ss_cold, code 63) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
 | replica loop phase margin | codes 0, 32, 63 | 84.1 (tt, code 0) | 84.1-84.9 | 85.3 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |
-| start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | -0.87 (ss_cold, code 32) | not run | | % | +-2 | startup, ext. |
+| start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | -0.87 (ss_cold, code 32) | -0.092 (code 32) | | % | +-2 | startup, ext. |
 | start-up, first edge and 2 % | tt, code 32, 1 us ramp | | 0.81 and 1.82 | | us | - | datasheet sweep (doc/ds_startup.txt), ext. |
 | reference start, slow ramp | 100 us against 1 us ramp, same time after full supply | 0.9999 | 1.0000 | 1.0000 | ratio | 0.98-1.02 | refstart, sch. |
 | observe error | ATEST minus V_ref (mode 01), minus V_COMP (mode 10), tester load | -0.040 (tt) | -0.040/-0.019 | +0.014 (ss_cold) | mV | +-2 | tmode, ext. |

@@ -175,7 +175,7 @@ before a row may be called out of reach.
   | UGF | 3.05/3.58/4.21 MHz | 7.58/9.90/6.82 MHz |
   | phase margin, codes 0/32/63 | 113.8/110.6/106.0, 93.1/96.0/98.0, 79.6/83.0/85.9 deg | 64.2/68.5/75.0, 64.1/62.7/60.9, 56.4/60.9/66.4 deg |
   | psrr at 1 MHz | 1.5/3.5/5.5 dB | 23.0/24.7/25.5 dB |
-  | start-up, worst period from 5 us | 0.058 % (code 32), 0.097 % (code 63), both ss_cold | -0.87 % (ss_cold, codes 0/32/63) |
+  | start-up, worst period from 5 us | 0.058 % (code 32), 0.097 % (code 63), both ss_cold | -0.87 % (ss_cold), -0.098 % (tt), codes 0/32/63 |
   | IP supply current, code 32 | 0.246/0.312/0.396 mA | 0.285/0.367/0.468 mA |
 
   CC1's nulling pair (MZN nfet_01v8_lvt with its gate at VDD, MZ
@@ -190,7 +190,9 @@ before a row may be called out of reach.
   The start-up figure comes from `signoff sim` of startup at ss_cold
   (-0.87 % at code 32, -0.85 % at code 63, -0.82 % at code 0, V_CTRL
   settled from 6.2-6.3 us): the filter's last part still settles after
-  5 us, so the row keeps about 1.1 % of its 2 %. The dropout of the new
+  5 us, so the row keeps about 1.1 % of its 2 %. At tt the same bench
+  gives -0.092 % (code 32) and -0.098 % (code 63); ff_hot was not run.
+  The dropout of the new
   regulator is not known (signoff/pending). With the new regulator
   `signoff sim` of clk at tt gives 49.43 MHz, duty 50.15-50.17 % and
   0.355 mA (0.301 mA before), refstart at tt 0.99998, vref_t at tt
