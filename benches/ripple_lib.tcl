@@ -5,10 +5,11 @@ namespace eval ::ripple {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Before the sine the run is settled as an ipsweep point is (V_CTRL's and
     # V_ref's per-period means within 0.1 mV over the last 0.25 us) and its
-    # frequency read over that window. From the operating point V_ref comes
-    # within 0.1 mV of final only at about 0.3 us at ss_cold, so the sine
-    # starts at 0.6 us, not at the point's 0.45 us.
-    variable start 0.6e-6
+    # frequency read over that window. From the operating point the
+    # regulator recovers from the ring's start and V_ref creeps by 0.08 mV
+    # from 0.39 to 0.6 us at ss/-40/1.62 (its VBG filter), so the sine
+    # starts at 0.9 us, not at the point's 0.45 us.
+    variable start 0.9e-6
 }
 
 # deck

@@ -451,8 +451,15 @@ R28 The filter capacitor loads the reference during start-up
   output leg of the reference) that is disconnected at release, so only
   the follower's offset is left to settle through RF. Test: the tran deck
   at three corners with VBG's and VBGF's settling beside V_ref's, then
-  startup, startup_ends and ref_start on the schematic. Status: open
-  (before build).
+  startup, startup_ends and ref_start on the schematic. As built: not the follower. MCF is 4/15 (about 0.5 pF, a fifth) behind a
+  longer res_xhigh_po (0.35/130, about 0.75 MOhm), so VBG's own start is
+  barely loaded, and the start-up switch MSW shorts RF until VBGF passes
+  about 0.5 V (R29). Result (signoff sim startup, 10 us record,
+  schematic regulator, extracted core): every period from 5 us within
+  -0.87 % at ss_cold (codes 0/32/63: -0.82/-0.87/-0.85 %) and -0.098 % at
+  tt, against 2 % (0.058 % before the change), V_CTRL settled from
+  6.2-6.3 us at ss_cold; refstart at tt 0.99998. Status: closed; the
+  start-up row keeps about 1.1 % of its 2 % at ss_cold.
 
 R29 An inverter-pair release level follows VDD and the corner
   Failing case (block deck, one inverter from VDD, input swept 0 to VDD):
@@ -471,8 +478,15 @@ R29 An inverter-pair release level follows VDD and the corner
   release to the reference, not to VDD, for example a small comparator on
   IB between FB and VBG with a built-in offset of some 10-20 mV. Test: the
   detector's release level at three corners and at 1.62 and 1.98 V at tt,
-  then the psrr deck with the detector in place at every corner. Status:
-  open (before build).
+  then the psrr deck with the detector in place at every corner. As built: the detector reads VBGF, not VREF or
+  VDD: an nfet_01v8_lvt (MIN 1/1) on VBGF against a long pfet pull-up with
+  its gate at VSS (MIP 0.42/20), so the switch opens once VBGF passes
+  about 0.5 V whatever the supply, and MIP's gate no longer couples VDD
+  into VBGF (with its gate on VBGF psrr fell to 21.8 dB at tt). Result
+  (signoff sim ldo_psrr, the detector in place): 23.0/24.7/25.5 dB at
+  ss_cold/tt/ff_hot. Not run: the release level swept at 1.62 and 1.98 V
+  at tt. Status: closed for the psrr row; the supply sweep of the release
+  level not run.
 
 R30 The diode pair MSU1/2 stops the operating point at ss_cold
   Failing case (ldo_ac deck copy, ss_cold, code 0, ts18): gmin stepping
@@ -484,8 +498,9 @@ R30 The diode pair MSU1/2 stops the operating point at ss_cold
   cannot be shown, and a check that cannot run fails. Severity: locked
   (pm_ldo at ss_cold). Fix: leave the gate-to-terminal diodes out of the
   filter and start it by R28's precharge. Test: ldo_ac at ss_cold, codes 0,
-  32 and 63, converging without the transient operating point. Status: open
-  (before build).
+  32 and 63, converging without the transient operating point. As built: no diode pair; the filter starts through
+  MSW (R28, R29). Result (signoff sim ldo_ac, ss_cold): codes 0/32/63
+  converge at once and give 64.2/68.5/75.0 deg. Status: closed.
 
 R31 A native diode pair shunts RF at its short bins
   Failing case (block deck, one diode-connected device with its source at
@@ -498,4 +513,5 @@ R31 A native diode pair shunts RF at its short bins
   tt and ff_hot). Fix: if the native pair is used, 0.42/0.9 or longer
   stacks, and its leftover voltage across RF at release checked at every
   corner. Test: the psrr deck with VBGF's rejection at three corners.
-  Status: open (before build).
+  As built: no native device; the start-up
+  path is MSW. Status: closed (not used).

@@ -46,14 +46,14 @@ proc wave {} {file join $::scratch ripple[incr ::nwave].txt}
 # deck
 test deck-1 {the ripple source sits in series with the supply, off until it is altered} -body {
     set d [ripple::deck_text "* header\n"]
-    list [regexp -line {^vsup vdd_src vrip \{vdd\}$} $d] [regexp -line {^vrip vrip 0 sin\(0 0 1meg 6e-07\)$} $d] \
+    list [regexp -line {^vsup vdd_src vrip \{vdd\}$} $d] [regexp -line {^vrip vrip 0 sin\(0 0 1meg 9e-07\)$} $d] \
         [regexp -line {^\.include .*benches/ip_fixture\.spice$} $d] [string match "*\n* header\n*" $d]
 } -result {1 1 1 1}
 
 # run
 test run-1 {a 0.5 % modulation reads +-0.50 % against the settled 50 MHz, with the swings of VDD and V_ref} -body {
     set ::sent {}
-    session 50e6 0.005 1e6 0.6e-6 0.010 0.005 3.6e-6
+    session 50e6 0.005 1e6 0.9e-6 0.010 0.005 3.9e-6
     set p [ripple::run 27 1.8 34 1e6 0.010 3 [wave]]
     lassign [meas::extremes [dict get $p dev]] lo hi
     list [format %.4f [dict get $p f_mhz]] [format %.2f $lo] [format %.2f $hi] [llength [dict get $p dev]] \
@@ -62,20 +62,20 @@ test run-1 {a 0.5 % modulation reads +-0.50 % against the settled 50 MHz, with t
 
 test run-2 {the sine is switched on for the run and off after it; the code reaches the trim pins} -body {
     set ::sent {}
-    session 50e6 0.005 1e6 0.6e-6 0.010 0.005 3.6e-6
+    session 50e6 0.005 1e6 0.9e-6 0.010 0.005 3.9e-6
     ripple::run 27 1.8 34 1e6 0.010 3 [wave]
     list [lsearch -inline $::sent "alter @vrip*0.01*"] [lindex [lsearch -all -inline $::sent "alter @vrip*"] end] \
         [lsearch -inline $::sent "tran *"] [lrange [lsearch -all -inline $::sent "alter vt*"] 0 2]
-} -result {{alter @vrip[sin] = [ 0 0.010 1e6 0.6e-6 ]} {alter @vrip[sin] = [ 0 0 1e6 0.6e-6 ]} {tran 200p 3.6e-06} {{alter vt0 dc=0.0} {alter vt1 dc=1.8} {alter vt2 dc=0.0}}}
+} -result {{alter @vrip[sin] = [ 0 0.010 1e6 0.9e-6 ]} {alter @vrip[sin] = [ 0 0 1e6 0.9e-6 ]} {tran 200p 3.9e-06} {{alter vt0 dc=0.0} {alter vt1 dc=1.8} {alter vt2 dc=0.0}}}
 
 test run-3 {no modulation reads no deviation} -body {
-    session 50e6 0.0 1e6 0.6e-6 0.010 0.005 3.6e-6
+    session 50e6 0.0 1e6 0.9e-6 0.010 0.005 3.9e-6
     set p [ripple::run 27 1.8 34 1e6 0.010 3 [wave]]
     lmap x [meas::extremes [dict get $p dev]] {format %.3f [expr {abs($x)}]}
 } -result {0.000 0.000}
 
 test run-4 {a run that ends before its last cycle fails} -body {
-    session 50e6 0.005 1e6 0.6e-6 0.010 0.005 3.0e-6
+    session 50e6 0.005 1e6 0.9e-6 0.010 0.005 3.3e-6
     ripple::run 27 1.8 34 1e6 0.010 3 [wave]
 } -returnCodes error -match glob -result {*ended at*}
 
@@ -83,11 +83,11 @@ test run-5 {a start that is not settled fails} -body {
     proc ::ngpipe::cmd {text} {
         if {![string match "wrdata *" $text]} {return {}}
         set fh [open [lindex $text 1] w]
-        for {set i 0} {$i <= 36000} {incr i} {
+        for {set i 0} {$i <= 39000} {incr i} {
             set t [expr {$i * 0.1e-9}]
             set clk [expr {0.9 + 0.9 * sin(2 * acos(-1) * 50e6 * $t)}]
             puts $fh [format "%.10e %.6e %.10e %.6e %.10e %.6e %.10e %.6e" \
-                $t $clk $t [expr {0.75 + 0.01 * $t / 0.6e-6}] $t 1.3 $t 1.8]
+                $t $clk $t [expr {0.75 + 0.01 * $t / 0.9e-6}] $t 1.3 $t 1.8]
         }
         close $fh
     }
@@ -96,7 +96,7 @@ test run-5 {a start that is not settled fails} -body {
 
 test run-6 {a code outside 0-63, no amplitude or no cycle fails before anything runs} -body {
     set ::sent {}
-    session 50e6 0.0 1e6 0.6e-6 0.010 0.005 3.6e-6
+    session 50e6 0.0 1e6 0.9e-6 0.010 0.005 3.9e-6
     list [catch {ripple::run 27 1.8 64 1e6 0.010 3 [wave]}] [catch {ripple::run 27 1.8 34 1e6 0 3 [wave]}] \
         [catch {ripple::run 27 1.8 34 1e6 0.010 0 [wave]}] [llength $::sent]
 } -result {1 1 1 0}

@@ -1061,6 +1061,12 @@ be judged over this whole range, not at 1 MHz alone.
   (trim 58, tstep 44, startup 37, cnt 28, score 18, vref_t 10, tmode 10,
   model 8, itail 9) and a tstep corner of about 15 minutes in CI: short of
   the plan's 150 CPU-minutes and 12-minute run (signoff/pending, ci_time).
+- **Start-up back at 10 us.** The 8 us record of the cut above assumed
+  V_CTRL settled by 2.5-3.5 us. Behind the two-stage regulator's VBG
+  filter it settles at 6.2-6.3 us at ss_cold (startup, signoff sim,
+  10 us record), and the final window's settling check (the last 3 us)
+  then needs a record of at least 9.3 us. Fix: 10 us again, the cut given
+  back (about 9 CPU-minutes over the nine runs).
 - **The command benches' sessions let ngspice errors through.**
   benches/lib/ngpipe.tcl looked for `(error|fatal)\b`, and in Tcl's
   regular expressions `\b` is a backspace, so an `Error:` line never
