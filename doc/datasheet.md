@@ -191,13 +191,16 @@ at tt)
 
 Frequency under supply ripple at tt and code 34: a sine of 20 mV pp on VDD
 behind 0.5 Ohm from 0.1 to 10 MHz, three whole cycles from a settled
-start, every period against the settled 50.121 MHz. The deviation is
--0.10/+0.10 % at 0.1 MHz, peaks at -0.64/+0.64 % at 1 MHz and falls to
--0.20/+0.19 % at 10 MHz. As a sensitivity that is 10-64 %/V, 30-194 times
-the static 0.33 %/V, because the LDO's rejection falls with frequency. V_ref
-carries 1.4 mV pp of the ripple at 0.1 MHz and 13-16 mV pp from 1 MHz up
-(`make ripple-sweep`, doc/ds_ripple.txt; extracted). The 1 MHz point is the
-ripple bench's own run and gives its figures exactly.
+start, every period against the settled 50.065 MHz. The deviation stays
+within -0.22/+0.19 % over the whole range, with its largest swing at
+2 MHz, where V_ref carries 4.3 mV pp of the ripple, and -0.08/+0.10 % at
+1 MHz (1.8 mV pp on V_ref). Below 1 MHz the reference's own rejection
+sets it (0.9-2.0 mV pp on V_ref, -0.12/+0.11 % at 0.5 MHz), and above
+2 MHz the regulator's loop gain is spent while the VBG filter and the
+ring's supply rejection take over. As a sensitivity that is 6.5-20 %/V,
+20-61 times the static 0.33 %/V (`make ripple-sweep`, doc/ds_ripple.txt;
+two-stage regulator, extracted core). Before the two-stage regulator the
+same sweep peaked at -0.64/+0.64 % at 1 MHz.
 
 ## Period jitter (estimate)
 
