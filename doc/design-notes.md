@@ -192,8 +192,7 @@ before a row may be called out of reach.
   settled from 6.2-6.3 us): the filter's last part still settles after
   5 us, so the row keeps about 1.1 % of its 2 %. At tt the same bench
   gives -0.092 % (code 32) and -0.098 % (code 63); ff_hot was not run.
-  The dropout of the new
-  regulator is not known (signoff/pending). With the new regulator
+  Its dropout is below (0.08 V at ss/-40, code 63). With the new regulator
   `signoff sim` of clk at tt gives 49.43 MHz, duty 50.15-50.17 % and
   0.355 mA (0.301 mA before), refstart at tt 0.99998, vref_t at tt
   -0.62/+0.45 mV (-0.26/+0.09 mV before), and ripple -0.08/+0.11 % at tt
@@ -203,6 +202,17 @@ before a row may be called out of reach.
   -102.2 deg). Turning both pairs off is no fault for the bench: the loop
   then crosses 0 dB with its phase wrapped and reads 232.7 deg (deck
   copy, tt).
+- **Dropout of the two-stage regulator.** A DC sweep of the supply lost its
+  operating point with the VBG filter in place, so the supply was ramped
+  instead: the whole IP at ss/-40, code 63 (the largest load), from its
+  operating point at 1.62 V, held 1 us, then down to 1.30 V over 20 us
+  (16 mV/us, slow against the loop; deck copy, schematic regulator,
+  extracted core, 1 ns largest step). V_ref falls 5 mV below its 1.62 V
+  value (1.3200 V) at 1.394 V on VDD, so the regulator needs 0.08 V
+  across it, inside the plan's 0.22 V; the one-stage regulator held to
+  1.361 V (attempt 2's deck). On the way down V_ref moves 1.1 mV by
+  1.606 V and 2.6 mV by 1.448 V, part of it the ring's start from the
+  operating point.
 - **The ripple bench at ss_cold cannot start its sine.** `signoff sim` of
   ripple at ss_cold stops with "V_ref before the sine: not settled within
   0.1 mV for 0.21 us": from the operating point the ring's start pulls
