@@ -21,17 +21,17 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 
 | figure (row) | limit | worst figure | bench, corner | netlist |
 |---|---|---|---|---|
-| frequency at code 32 (f_typ) | 47.5-52.5 MHz | 49.49 MHz | clk, tt | extracted |
-| error after trim (trim) | +-1 % | +0.23 % (code 34) | trim, tt | extracted |
-| trim step (trim_step) | 0.5-0.8 % | 0.597-0.683 % | tstep, all | extracted |
-| drift after trim (drift) | +-5 % | -1.62 % (85 C, 1.62 V) | trim, ff_hot | extracted |
-| drift, 20 samples (drift_mc, stretch) | +-3 % | -2.15 % | trim, tt | extracted |
+| frequency at code 32 (f_typ) | 47.5-52.5 MHz | 49.43 MHz | clk, tt | extracted |
+| error after trim (trim) | +-1 % | +0.29 % (code 17) | trim, ff_hot | extracted |
+| trim step (trim_step) | 0.5-0.8 % | 0.598-0.690 % | tstep, all | extracted |
+| drift after trim (drift) | +-5 % | -1.72 % (85 C, 1.62 V) | trim, ff_hot | extracted |
+| drift, 20 samples (drift_mc, stretch) | +-3 % | -2.25 % | trim, tt | extracted |
 | start-up from 5 us (startup) | +-2 % | -0.87 % | startup, ss_cold | extracted |
-| duty (duty) | 45-55 % | 50.39 % | clk, ff_hot | extracted |
+| duty (duty) | 45-55 % | 50.38 % | clk, ff_hot | extracted |
 | supply current (idd) | <= 0.8 mA | 0.355 mA | clk, tt | extracted |
 | LDO phase margin (pm_ldo) | >= 45 deg | 60.9 deg | ldo_ac, ff_hot | extracted load |
-| counter code (count16) | +-1 count | -0.19 | cnt, ff_hot | extracted |
-| 1 MHz supply ripple (ripple) | +-0.5 % | no figure, missed | ripple, ss_cold | extracted |
+| counter code (count16) | +-1 count | +0.20 | cnt, ss_cold | extracted |
+| 1 MHz supply ripple (ripple) | +-0.5 % | -0.19/+0.19 % | ripple, ss_cold | extracted |
 | LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 23.0 dB | ldo_psrr, ss_cold | extracted load |
 
 "Extracted" means the drawn core (compensation cell, replica, ring) as its
@@ -39,8 +39,8 @@ extraction, with the reference, LDO, converter and test mux as schematics
 with estimated wire loads. The core is always simulated as its extraction.
 signoff's own table still calls such a row "met on the schematic", because
 the other four blocks are not drawn yet, so no row is met on a fully drawn
-IP. Every row of the specification is met. The project's rows score, itail
-and ripple are not (signoff/pending).
+IP. Every row of the specification is met. The project's rows score and
+itail are not (signoff/pending).
 
     make run      # the whole IP at tt and code 32, untrimmed: frequency, duty, current
     make check    # what CI runs: the tcltest suite, then the whole sign-off
@@ -56,12 +56,14 @@ each corner and agrees with the transistors. The counter has its
 self-checking bench and reset test and goes through the kit's stock
 OpenROAD flow with positive slack and no violation, and four planted
 faults (two in circuits, one in the layout, one in the logic) are each
-caught. The datasheet is doc/datasheet.md. Open (signoff/pending): the
-project's score row at ff_hot and its tail-ratio row (itail), the supply
-ripple row (ripple), sigma(f) before trim against its 2 % aim, the LDO's
-dropout and CI's time. The two-stage LDO meets the rejection row and
-the ripple row at tt, but at ss_cold V_ref does not settle in time for the
-ripple bench's sine. This is not a signed-off release.
+caught. The LDO's error amplifier has two stages of its own, Miller
+compensation by a triode-MOS pair and cap_mim_m3_1, and a filtered VBG, so
+it rejects a 1 MHz supply ripple by 23-25 dB and the clock moves by at most
+0.19 % under 20 mV pp of it. The datasheet is doc/datasheet.md. Open
+(signoff/pending): the project's score row at ff_hot and its tail-ratio
+row (itail), both out of reach on three recorded attempts, sigma(f)
+before trim against its 2 % aim, and CI's time (34.6 minutes on 8 cores,
+107.9 on 2, against 20 and 90). This is not a signed-off release.
 
 ![The drawn core](doc/layout.png)
 
@@ -74,60 +76,53 @@ right.
 
 ## Results
 
-Figures of the whole sign-off run in CI's `.ci/run` on a clean clone of
-this design (`signoff run signoff/tupclk_core.toml` and `signoff run
-signoff/tupclk.toml`), worst over the corners tt (27 C, 1.8 V), ss_cold
-(ss, -40 C, 1.62 V, resistors and caps high) and ff_hot (ff, 85 C, 1.98 V,
-resistors and caps low) unless a corner is named. The regulator's rows (pm_ldo, pm_ldo_ends, psrr, idd, ripple, startup at
-ss_cold and tt) come
-from `signoff sim` of the two-stage regulator at each corner named; the
-other rows are from the run before that change and are to be run again.
-The ripple row is newer
-than that run, and its figures come from `signoff sim signoff/tupclk.toml
-ripple --corner C` at each corner, two runs at once (146 CPU s at tt,
-160 s at ss_cold and 179 s at ff_hot, each a three-point trim search and
-one 3.6 us ripple run). The netlist column says what was
-simulated: *extracted* is the drawn core's extraction (Magic, capacitance
-only, reduced by scripts/reduce_extracted.tcl) with the reference, LDO,
-converter and test mux as schematics with estimated wire loads;
-*schematic* has no drawn block in it. The locked limit is the
-specification's, and rows not met stand in signoff/pending. The figures
-before the core was drawn are kept in doc/design-notes.md (The drawn core).
+Figures of the whole sign-off run by `.ci/run` on a clean clone of commit
+034515c on 2026-12-26 (`signoff run signoff/tupclk_core.toml` and
+`signoff run signoff/tupclk.toml`), worst over the corners tt (27 C,
+1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and caps high) and ff_hot
+(ff, 85 C, 1.98 V, resistors and caps low) unless a corner is named. The
+netlist column says what was simulated: *extracted* is the drawn core's
+extraction (Magic, capacitance only, reduced by
+scripts/reduce_extracted.tcl) with the reference, LDO, converter and test
+mux as schematics with estimated wire loads; *schematic* has no drawn block
+in it. The locked limit is the specification's, and rows not met stand in
+signoff/pending. Figures from before the two-stage LDO and before the core
+was drawn are kept in doc/design-notes.md (Regulator; The drawn core).
 
 | row | limit | figure (bench, corner) | netlist | status |
 |---|---|---|---|---|
 | core_f (tupclk_core) | 35-65 MHz at code 32 | 49.96 (tt), 43.40 (ss_cold), 55.44 MHz (ff_hot) (core) | extracted, core alone | met; DRC zero, LVS match, signoff PASS |
-| f_typ | 47.5-52.5 MHz at tt | 49.49 MHz (clk, tt) | extracted | met |
-| f_run | 35-65 MHz | 44.30 (ss_cold) to 53.88 MHz (ff_hot) (clk, code 32) | extracted | met |
-| duty | 45-55% | 50.16-50.39% (clk, ff_hot worst) | extracted | met |
+| f_typ | 47.5-52.5 MHz at tt | 49.43 MHz (clk, tt) | extracted | met |
+| f_run | 35-65 MHz | 44.26 (ss_cold) to 53.80 MHz (ff_hot) (clk, code 32) | extracted | met |
+| duty | 45-55% | 50.15-50.38% (clk, ff_hot worst) | extracted | met |
 | idd | <= 0.8 mA at tt | 0.355 mA (clk, tt) | extracted | met |
-| trim | +-1% | +0.23% (tt, code 34), +0.03% (ss_cold, code 49), -0.21% (ff_hot, code 16) (trim) | extracted | met |
-| trim_step | 0.5-0.8% | 0.597-0.683%, every step positive (tstep, all 63 steps at each corner) | extracted | met |
-| trim_up | >= 3% | 9.11% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | met |
-| trim_down | >= 3% | 9.99% (ff_hot) to 27.3% (ss_cold) (tstep) | extracted | met |
-| drift | +-5% | -1.55/+0.23% (tt), -1.26/+0.06% (ss_cold), -1.62/+0.30% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | met (aim +-2% met) |
-| drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.56% (trim, tt samples; codes 22-47) | extracted | met |
+| trim | +-1% | +0.12% (tt, code 34), -0.07% (ss_cold, code 49), +0.29% (ff_hot, code 17) (trim) | extracted | met |
+| trim_step | 0.5-0.8% | 0.598-0.690%, every step positive (tstep, all 63 steps at each corner) | extracted | met |
+| trim_up | >= 3% | 9.04% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | met |
+| trim_down | >= 3% | 10.15% (ff_hot) to 27.4% (ss_cold) (tstep) | extracted | met |
+| drift | +-5% | -1.57/+0.26% (tt), -1.27/+0.06% (ss_cold), -1.72/+0.37% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | met (aim +-2% met) |
+| drift_mc (stretch) | +-3%, 20 samples at tt | -2.25/+1.96% (trim, tt samples; codes 21-52) | extracted | met |
 | pm_ldo | >= 45 deg | 60.9 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | met |
-| pm_rep | >= 45 deg | 84.5 deg worst (rep_ac, tt) | extracted | met |
+| pm_rep | >= 45 deg | 84.4 deg worst (rep_ac, tt) | extracted | met |
 | psrr (stretch) | >= 20 dB at 1 MHz | 23.0 dB (ss_cold), 24.7 dB (tt), 25.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | met |
 | startup | +-2% from 5 us | -0.87% worst (startup, ss_cold; 10 us at 200 ps) | extracted | met |
-| ref_start | 0.98-1.02 | 0.9999-1.0001 (refstart) | schematic | met |
-| observe | +-2 mV | -0.040 mV worst (tmode, tt) | extracted | met |
-| force | +-1% | -0.056% worst (tmode, tt) | extracted | met |
-| count16 | +-1 count | -0.17 (tt), +0.13 (ss_cold), -0.19 (ff_hot) (cnt, Verilator in d_cosim) | extracted | met |
-| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.113..+0.031% (tt, code 34), +0.021..+0.103% (ss_cold, code 49), -0.138..+0.046% (ff_hot, code 16) (model) | model against extracted | met |
-| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.144..+0.930 (tt), -0.168..-0.099 (ss_cold), -0.441..+0.559 (ff_hot), nine runs a corner (model) | model, RTL | met |
-| logic_bench | 0 failures | 0 of 54 + 7 checks failed (logic: tb/tupclk_counter_tb.sv around the model, tb/tupclk_counter_reset_tb.sv, Icarus) | RTL | met |
+| ref_start | 0.98-1.02 | 0.99998-1.0002 (refstart) | schematic | met |
+| observe | +-2 mV | -0.122 mV worst (tmode, ss_cold) | extracted | met |
+| force | +-1% | -0.217% worst (tmode, ss_cold) | extracted | met |
+| count16 | +-1 count | -0.08 (tt), +0.20 (ss_cold), -0.06 (ff_hot) (cnt, Verilator in d_cosim) | extracted | met |
+| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.115..+0.029% (tt), -0.005..+0.075% (ss_cold), -0.120..+0.050% (ff_hot) (model) | model against extracted | met |
+| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.737..+0.263 (tt), -0.812..+0.666 (ss_cold), -0.758..+0.408 (ff_hot) (model) | model, RTL | met |
+| logic_bench | 0 failures | 0 (logic: tb/tupclk_counter_tb.sv around the model, tb/tupclk_counter_reset_tb.sv, Icarus) | RTL | met |
 | flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | met |
 | flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | met |
-| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.89-50.34% (trim) | extracted | met |
+| duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.88-50.40% (trim) | extracted | met |
 | pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 56.4 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
-| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.1 deg worst (rep_ac, tt, code 0) | extracted | met |
+| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.0 deg worst (rep_ac, tt, code 0) | extracted | met |
 | startup_ends (project) | +-2% at codes 0, 63 | -0.85% worst (startup, ss_cold, code 63) | extracted | met |
-| vref_t (project) | +-3 mV | -0.62/+0.45 mV (vref_t, tt; ss_cold and ff_hot not run since the regulator change) | extracted load | met at tt |
-| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot (pending; three attempts recorded) |
-| itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed (pending) |
-| ripple (project) | +-0.5% (aim +-0.2%) | -0.08/+0.11% (tt, code 34); ss_cold stops before its sine (V_ref not settled), -0.06/+0.08% (ff_hot, code 17) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | missed at ss_cold (pending) |
+| vref_t (project) | +-3 mV | -0.62/+0.45 (tt), -0.16/+0.09 (ss_cold), -0.74/+0.60 mV (ff_hot) (vref_t) | extracted load | met |
+| score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot; out of reach on three recorded attempts (doc/attempts/) |
+| itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed; out of reach on three recorded attempts (doc/attempts/) |
+| ripple (project) | +-0.5% (aim +-0.2%) | -0.08/+0.10% (tt, code 34), -0.19/+0.19% (ss_cold, code 49), -0.06/+0.08% (ff_hot, code 17) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | met (aim met) |
 
 Planted faults (signoff's faults check: each, patched into a copy, must
 fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the
@@ -207,47 +202,43 @@ trtol 15 and KLU, in one ngspice session per corner (vref_t also runs at
 trtol 15; the other decks keep ngspice's default). At tt, code 32, a
 point takes 3008 time steps and 10913 Newton iterations (3498 and 12570 at
 ngspice's default trtol 7), and 11.3 s of one core beside two other runs
-(15.4 s at trtol 7, the two run side by side). Loading the matrix takes
+(15.4 s at trtol 7, the two run side by side; with the two-stage LDO about
+10.5-13 s alone, runs on an idle machine scattering by 15 %). Loading the matrix takes
 63 % of a point and factoring it 18 %. R201's 443 unit resistors are linear elements and cost nothing
 measurable (merged into 215 elements they gave the same frequency to 11
 digits and the same time; design notes, CI). The single-run decks use
 200 ps steps except clk (100 ps) and vref_t (1 ns).
 
-One run of each bench, in CPU minutes of one core. "CI before" is CI's
-last clean-clone run before this round (eight runs at once). "Measured"
-is `signoff sim signoff/tupclk.toml BENCH --corner CORNER` (the corner in
-brackets) on this branch, on an 8-core machine beside two to five other
-runs; where a bench changed,
-the same deck at the old setting was run beside it. The column "lead's
-CI" is left for the whole CI run that measures the branch (to be filled
-from that run).
+The cost of each bench in the clean-clone `.ci/run` of commit 034515c
+on 2026-12-26, on an 8-core machine with nothing else running: CPU
+minutes summed over the bench's ngspice sessions (read from /proc every
+2 s while it ran) and the wall time of its longest run. Both
+configurations run at once, so up to sixteen sessions shared the eight
+cores and a run's CPU time is larger than alone (a whole-IP point
+takes about 11 s alone at tt, against about 16 s here).
 
-| bench | runs (corners x samples x codes) | simulated per run | CI before | measured, old setting | measured, this branch | lead's CI |
-|---|---|---|---|---|---|---|
-| clk | 3 | 1.2 us | about 1.3 | - | unchanged | (to fill) |
-| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, or 2 where it lands on the bracket, then 8 drift points) | about 3.1 | 2.9 (tt) | 2.3 (tt), 2.3 (ss_cold), 2.1 (ff_hot) | (to fill) |
-| tstep | 3 | 64 points | about 18 | 14.5 (tt) | 11.9 (tt), 12.4 (ff_hot) | (to fill) |
-| startup | 3 x 3 codes (32, 0, 63) | 8 us from a ramp (was 10 us) | about 5.1 | 4.0 (tt, code 32, 10 us) | 3.1 (tt, mean of codes 32, 0, 63), 2.7 (ss_cold) | (to fill) |
-| tmode | 3 | 6.0 us | about 3.3 | 2.6 (tt) | unchanged | (to fill) |
-| cnt | 3 | 11.3 us with the counter in d_cosim | about 9.3 | 7.2 (tt) | unchanged | (to fill) |
-| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | about 5.3 | 4.9 (tt) | 3.2 (tt), 2.6 (ss_cold) | (to fill) |
-| itail | 3 | 3 x 3 us of the core | about 3 | - | unchanged | (to fill) |
-| score | 3 | about 10 transients of the whole core, 1.6 us each from its operating point | about 6 | - | 5.4 (tt, unchanged setting) | (to fill) |
-| model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | about 3 | - | 2.2 (tt) | (to fill) |
-| flow | 1 | the counter through ORFS, one thread | about 2.3 | - | unchanged | (to fill) |
-| logic | 1 | two Icarus benches | seconds | - | unchanged | - |
-| ldo_ac, rep_ac | 3 x 3 codes | ac | seconds | - | unchanged | - |
-| ldo_psrr, refstart | 3 | ac; 105 us of the reference alone | seconds | - | unchanged | - |
+| bench | runs (corners x samples x codes) | simulated per run | CPU minutes | longest run, minutes |
+|---|---|---|---|---|
+| trim | 3 + 20 mismatch samples at tt | 11 points (search 3, then 8 drift points) | 63.6 | 4.4 |
+| tstep | 3, each two sessions side by side | 64 points | 48.7 | 11.7 |
+| startup | 3 x 3 codes (32, 0, 63) | 10 us from a ramp | 41.2 | 5.4 |
+| cnt | 3 | 11.3 us with the counter in d_cosim | 24.4 | 8.7 |
+| score | 3 | about 10 transients of the whole core, 1.6 us each | 18.1 | 6.6 |
+| vref_t | 3 | 3 x 4 us of the whole IP from its operating point | 12.0 | 4.9 |
+| tmode | 3 | 6.0 us | 9.3 | 3.3 |
+| ripple | 3 | 3 search points, then 3.9 us with the sine | 8.9 | 3.2 |
+| itail | 3 | 3 x 3 us of the core | 8.8 | 3.1 |
+| model | 3 | operating points, 6 force-mode points of the core, 5 whole-IP points, Icarus | 7.9 | 2.8 |
+| clk | 3 | 1.2 us | 3.2 | 2.0 |
+| core (tupclk_core) | 3 | the core alone | 2.8 | 1.6 |
+| rep_ac, ldo_ac, ldo_psrr, refstart | 9, 9, 3, 3 | ac; 105 us of the reference alone | 3.5 | 1.6 |
+| faults | 4 patched copies | ldo_ac, clk at tt, logic, LVS | 1.0 | 0.7 |
 
-The whole `.ci/run` on a clean clone (set-up, build, layout and
-extraction, tests and both `signoff run`s, the four planted faults
-included) took 29.4 and 32.2 minutes of wall time on 8 cores with
-nothing else on the machine before this round, about 270 CPU-minutes in
-all (trim 72, tstep 53, startup 46, cnt 28, score 18, vref_t 16, tmode 10,
-model 9, itail 9), its longest run a tstep corner at 18 minutes. Scaling
-each bench by its measured ratio gives about 222 CPU-minutes for these
-benches (261 before) and a tstep corner of about 15 minutes in CI. That
-is an estimate, not a run, and both stay above the plan's aim of at most
-20 minutes on 8 cores, no run over 12 and 90 minutes on 2 cores
-(signoff/pending, ci_time). Both configurations now run at once and the
-longest benches are listed first, which the lead's CI run will measure.
+In all 253 CPU minutes of ngspice. The whole `.ci/run` (set-up, build,
+layout and extraction, 140 tests and both sign-offs) took 34.6 minutes
+of wall time. The same clean-clone `.ci/run`, restricted to two cores
+(`taskset -c 0,1`), took 107.9 minutes on 2026-12-26 for commit 4a8bdd5,
+which is before the two-stage LDO and with the start-up bench at 8 us,
+with the same verdicts. Both miss the plan's budget of 20 minutes on
+8 cores and 90 on 2 (signoff/pending, ci_time). The levers tried and
+their measured figures are in doc/design-notes.md (CI).

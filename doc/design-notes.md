@@ -1092,3 +1092,29 @@ be judged over this whole range, not at 1 MHz alone.
   from the xschem leaves only, which lack tupclk_core since the core was
   drawn. Fix: it includes the reduced extraction that the benches
   simulate, and it checks trtol 15 against 7.
+
+- **tstep in two sessions.** A tstep corner was the longest run (about
+  12 minutes alone, 18 in CI). Its codes 32-63 now run in a second
+  session, a child process with a folder of its own, beside codes 0-31:
+  `signoff sim` of tstep at tt took 6.1 minutes of wall and 11.7 of CPU,
+  with the same figures (steps 0.6108-0.6811 %, up 20.261 %, down
+  19.785 %). In CI's run it was 11.7 minutes with sixteen sessions on
+  eight cores.
+- **Device bypass does not pay.** `.options bypass=1` saves about 11 % of
+  a point (tt, code 32, 0.45 us: 9.2 against 10.4 s) but moves its
+  frequency by -0.21 % (49.3705 against 49.4759 MHz), four times the
+  convergence record's 0.05 %. Not taken.
+- **A point costs more with the two-stage LDO.** The same 0.45 us point at
+  tt takes 12.9 against 10.5 s (load 8.1 against 6.6 s) with 46 more
+  equations; runs of the same deck on an idle machine scatter by about
+  15 %, so the figure is rough. Replacing the filter's res_xhigh_po, whose
+  body is a voltage-dependent expression, by a res_high_po of the same
+  value took 11.8 s, for timing only.
+- **CI after this round.** `.ci/run` on a clean clone of commit 034515c
+  took 34.6 minutes on an idle 8-core machine (253 CPU-minutes of ngspice,
+  README's cost table), every row as in README's results; restricted to
+  two cores, commit 4a8bdd5 (before the two-stage LDO, start-up at 8 us)
+  took 107.9 minutes, the same verdicts. Against the plan's 20 and 90
+  minutes both miss (signoff/pending, ci_time): the ripple bench, the
+  start-up bench's 10 us and the two-stage LDO added about as much as the
+  cuts saved.
