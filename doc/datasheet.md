@@ -28,9 +28,9 @@ the tester's 10 MHz clock, measures the output frequency on the die.
 
 Features:
 - 50 MHz after trim, within +-1 % at 27 C, 1.8 V at every process corner.
-- Drift after trim within -1.7/+0.5 % over supply and temperature (trim
+- Drift after trim within -1.8/+0.5 % over supply and temperature (trim
   bench and datasheet sweep, extracted, every corner).
-- One supply, 1.62-1.98 V; 0.30 mA at tt.
+- One supply, 1.62-1.98 V; 0.36 mA at tt.
 - 6-bit trim by pins, 0.6-0.7 % a code, at least 9 % of range beyond the
   process corners.
 - Start-up without a kick: within 0.1 % of final from 5 us after a 1 us
@@ -52,7 +52,7 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 | block | what it does |
 |---|---|
 | bmref | beta-multiplier reference with start-up: VBG 0.78 V and the bias currents |
-| ldo | two-stage Miller regulator, pfet_01v8_lvt pass device: V_ref 1.30 V for the core |
+| ldo | error amplifier of two stages (differential pair, common-source stage) driving a pfet_01v8_lvt pass device, Miller-compensated by cap_mim_m3_1 with a triode-MOS nulling pair; VBG low-passed (0.75 MOhm, 0.5 pF) with a start-up switch: V_ref 1.30 V for the core |
 | comp | the compensation cell: M218 against R201, 6-bit trim (geometric ladder), decoders from VDD |
 | tmux | test multiplexer: break-before-make, at least 50 ns make delay, lvt transmission gates |
 | replica | replica bias: sets the ring's V_BP so that its high level equals VSEL, and V_CTRL |
@@ -94,49 +94,46 @@ The core (comp, replica, ring) is drawn in Magic (374 x 244 um):
 
 ## Electrical characteristics
 
-Figures of CI's sign-off run of this design (`.ci/run` on a clean clone,
-`signoff run signoff/tupclk.toml`), min and max over the three corners
-unless a corner is named; the run column names the bench and the netlist
-(ext.: extracted core; sch.: schematic; model; RTL; routed). Each row's
-limit is the specification's (signoff/tupclk.limits.toml) or the project's
-own (signoff/tupclk.toml). The two 1 MHz ripple rows are newer than that
-run and come from `signoff sim` of the ripple bench at each corner. The
-regulator's rows (supply rejection, LDO phase margin, supply current,
-start-up, 1 MHz ripple, V_ref) come from `signoff sim` after the two-stage
-regulator was built; start-up was run at ss_cold and tt, V_ref at tt only, and the other rows
-are from the run before that change.
+Figures of CI's sign-off run of commit 034515c (`.ci/run` on a clean
+clone, `signoff run signoff/tupclk.toml`), min and max over the three
+corners unless a corner is named; the run column names the bench and the
+netlist (ext.: extracted core; sch.: schematic; model; RTL; routed). Each
+row's limit is the specification's (signoff/tupclk.limits.toml) or the
+project's own (signoff/tupclk.toml). Rows marked "datasheet sweep" come
+from `make datasheet-plots` (outside CI), run before the two-stage LDO,
+and have not been run again since.
 
 | parameter | conditions | min | typ (tt) | max | unit | limit | run |
 |---|---|---|---|---|---|---|---|
-| frequency, untrimmed | code 32, the corner's T and VDD | 44.30 (ss_cold) | 49.49 | 53.88 (ff_hot) | MHz | 35-65; tt 47.5-52.5 | clk, ext. |
-| frequency error after trim | 27 C, 1.8 V, trimmed code (tt 34, ss_cold 49, ff_hot 16) | -0.21 (ff_hot) | +0.23 | +0.23 (tt) | % | +-1 | trim, ext. |
-| trim step | each of the 63 one-code steps, 27 C, 1.8 V | 0.597 (ff_hot) | 0.611-0.676 | 0.683 (ss_cold) | % | 0.5-0.8 | tstep, ext. |
-| trim reach above 50 MHz | code 63, 27 C, 1.8 V | 9.11 (ss_cold) | 20.26 | 33.54 (ff_hot) | % | >= 3 | tstep, ext. |
-| trim reach below 50 MHz | code 0, 27 C, 1.8 V | 9.99 (ff_hot) | 19.78 | 27.31 (ss_cold) | % | >= 3 | tstep, ext. |
-| drift after trim | -40/27/85 C x 1.62/1.8/1.98 V, from the trimmed 27 C, 1.8 V frequency | -1.62 (ff_hot) | -1.55/+0.23 | +0.30 (ff_hot) | % | +-5 | trim, ext. |
-| drift after trim, six temperatures | -40, -15, 10, 27, 55, 85 C x 1.62/1.8/1.98 V | -1.63 (ff process) | -1.55/+0.45 | +0.45 (tt) | % | - | datasheet sweep (doc/ds_drift.txt), ext. |
-| drift after trim, mismatch | 20 samples at tt, each trimmed (codes 22-47) | -2.15 | | +1.56 | % | +-3 (stretch) | trim, ext., mismatch |
-| frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 4.15 (mean 48.95 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
-| supply sensitivity | 27 C, 1.62-1.98 V, trimmed code | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (doc/ds_supply.txt), ext. |
-| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 6.8 (ff_hot) | 9.6 | no figure (ss_cold) | %/V | - | ripple, ext. |
-| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | no figure (ss_cold) | -0.08/+0.11 | -0.06/+0.08 (ff_hot) | % | +-0.5 (missed at ss_cold) | ripple, ext. |
-| duty cycle | code 32, every settled period at VDD/2 | 50.16 | 50.16-50.17 | 50.39 (ff_hot) | % | 45-55 | clk, ext. |
-| duty cycle, trimmed | trimmed code, the nine drift points | 49.89 (ss_cold) | 49.97-50.29 | 50.34 (ff_hot) | % | 45-55 | trim, ext. |
+| frequency, untrimmed | code 32, the corner's T and VDD | 44.26 (ss_cold) | 49.43 | 53.80 (ff_hot) | MHz | 35-65; tt 47.5-52.5 | clk, ext. |
+| frequency error after trim | 27 C, 1.8 V, trimmed code (tt 34, ss_cold 49, ff_hot 17) | -0.07 (ss_cold) | +0.12 | +0.29 (ff_hot) | % | +-1 | trim, ext. |
+| trim step | each of the 63 one-code steps, 27 C, 1.8 V | 0.598 (ff_hot) | 0.613-0.682 | 0.690 (ss_cold) | % | 0.5-0.8 | tstep, ext. |
+| trim reach above 50 MHz | code 63, 27 C, 1.8 V | 9.04 (ss_cold) | 20.18 | 33.46 (ff_hot) | % | >= 3 | tstep, ext. |
+| trim reach below 50 MHz | code 0, 27 C, 1.8 V | 10.15 (ff_hot) | 19.92 | 27.43 (ss_cold) | % | >= 3 | tstep, ext. |
+| drift after trim | -40/27/85 C x 1.62/1.8/1.98 V, from the trimmed 27 C, 1.8 V frequency | -1.72 (ff_hot) | -1.57/+0.26 | +0.37 (ff_hot) | % | +-5 | trim, ext. |
+| drift after trim, six temperatures | -40, -15, 10, 27, 55, 85 C x 1.62/1.8/1.98 V, one-stage LDO | -1.63 (ff process) | -1.55/+0.45 | +0.45 (tt) | % | - | datasheet sweep (doc/ds_drift.txt), ext. |
+| drift after trim, mismatch | 20 samples at tt, each trimmed (codes 21-52) | -2.25 | | +1.96 | % | +-3 (stretch) | trim, ext., mismatch |
+| frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 5.5 (mean 49.02 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
+| supply sensitivity | 27 C, 1.62-1.98 V, trimmed code, one-stage LDO | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (doc/ds_supply.txt), ext. |
+| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 6.7 (ff_hot) | 9.3 | 19.0 (ss_cold) | %/V | - | ripple, ext. |
+| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | -0.19 (ss_cold) | -0.08/+0.10 | +0.19 (ss_cold) | % | +-0.5 (aim +-0.2) | ripple, ext. |
+| duty cycle | code 32, every settled period at VDD/2 | 50.15 | 50.15-50.17 | 50.38 (ff_hot) | % | 45-55 | clk, ext. |
+| duty cycle, trimmed | trimmed code, the nine drift points | 49.88 (ss_cold) | 49.98-50.32 | 50.40 (ff_hot) | % | 45-55 | trim, ext. |
 | supply current | tt, code 32, test mode off, 50 fF on CLK_OUT | | 0.355 | | mA | <= 0.8 | clk, ext. |
-| V_ref | 27 C, the corner's process and supply | not run | 1.2992 | not run | V | - | vref_t, sch. LDO, ext. load |
-| V_ref over temperature | -40 and 85 C against 27 C | not run | -0.62/+0.45 | not run | mV | +-3 | vref_t, sch. LDO, ext. load |
+| V_ref | 27 C, the corner's process and supply | 1.2782 (ff_hot) | 1.2992 | 1.3199 (ss_cold) | V | - | vref_t, sch. LDO, ext. load |
+| V_ref over temperature | -40 and 85 C against 27 C | -0.74 (ff_hot) | -0.62/+0.45 | +0.60 (ff_hot) | mV | +-3 | vref_t, sch. LDO, ext. load |
 | supply rejection | VDD to V_ref at 1 MHz, the IP's own load | 23.0 (ss_cold) | 24.7 | 25.5 (ff_hot) | dB | 20 (stretch) | ldo_psrr, sch. LDO, ext. load |
 | LDO phase margin | the IP's own load, codes 0, 32, 63 | 56.4 (ff_hot, code 0) | 60.9-64.1 | 75.0 (ss_cold, code 63) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
-| replica loop phase margin | codes 0, 32, 63 | 84.1 (tt, code 0) | 84.1-84.9 | 85.3 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |
-| start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | -0.87 (ss_cold, code 32) | -0.092 (code 32) | | % | +-2 | startup, ext. |
-| start-up, first edge and 2 % | tt, code 32, 1 us ramp | | 0.81 and 1.82 | | us | - | datasheet sweep (doc/ds_startup.txt), ext. |
-| reference start, slow ramp | 100 us against 1 us ramp, same time after full supply | 0.9999 | 1.0000 | 1.0000 | ratio | 0.98-1.02 | refstart, sch. |
-| observe error | ATEST minus V_ref (mode 01), minus V_COMP (mode 10), tester load | -0.040 (tt) | -0.040/-0.019 | +0.014 (ss_cold) | mV | +-2 | tmode, ext. |
-| force error | frequency in mode 11 with ATEST at the observed V_COMP, against mode 00 | -0.056 (tt) | -0.056 | -0.015 (ss_cold) | % | +-1 | tmode, ext. |
-| counter, 16-cycle gate | code minus the measured f x 16 / 10 MHz (Verilator in d_cosim) | -0.19 (ff_hot) | -0.17 | +0.13 (ss_cold) | count | +-1 | cnt, ext. + RTL |
-| counter, 1024-cycle gate | code minus f x 1024 / 10 MHz, the model's clock, nine runs a corner | -0.44 (ff_hot) | -0.14..+0.93 | +0.93 (tt) | count | +-1 | model, model + RTL |
-| model against transistors | -40/0/27/50/85 C, trimmed code, the corner's supply | -0.14 (ff_hot) | -0.11..+0.03 | +0.10 (ss_cold) | % | +-1 | model, model vs. ext. |
-| period jitter | tt, 27 C, 1.8 V, code 34, 1 kHz-20 GHz | | 26.5 (estimate) | | ps rms | - | make jitter, .noise, ext. |
+| replica loop phase margin | codes 0, 32, 63 | 84.0 (tt, code 0) | 84.0-84.6 | 84.9 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |
+| start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | -0.87 (ss_cold, code 32) | -0.098..+0.024 | +0.093 (ss_cold, code 63) | % | +-2 | startup, ext. |
+| start-up, first edge and 2 % | tt, code 32, 1 us ramp, one-stage LDO | | 0.81 and 1.82 | | us | - | datasheet sweep (doc/ds_startup.txt), ext. |
+| reference start, slow ramp | 100 us against 1 us ramp, same time after full supply | 0.99998 | 1.0000 | 1.0002 (ss_cold) | ratio | 0.98-1.02 | refstart, sch. |
+| observe error | ATEST minus V_ref (mode 01), minus V_COMP (mode 10), tester load | -0.122 (ss_cold) | -0.040/-0.020 | -0.017 (ff_hot) | mV | +-2 | tmode, ext. |
+| force error | frequency in mode 11 with ATEST at the observed V_COMP, against mode 00 | -0.217 (ss_cold) | -0.056 | -0.037 (ff_hot) | % | +-1 | tmode, ext. |
+| counter, 16-cycle gate | code minus the measured f x 16 / 10 MHz (Verilator in d_cosim) | -0.08 (tt) | -0.08 | +0.20 (ss_cold) | count | +-1 | cnt, ext. + RTL |
+| counter, 1024-cycle gate | code minus f x 1024 / 10 MHz, the model's clock | -0.81 (ss_cold) | -0.74..+0.26 | +0.67 (ss_cold) | count | +-1 | model, model + RTL |
+| model against transistors | -40/0/27/50/85 C, trimmed code, the corner's supply | -0.12 (ff_hot) | -0.12..+0.03 | +0.07 (ss_cold) | % | +-1 | model, model vs. ext. |
+| period jitter | tt, 27 C, 1.8 V, code 34, 1 kHz-20 GHz, one-stage LDO | | 26.5 (estimate) | | ps rms | - | make jitter, .noise, ext. |
 
 The core alone (signoff/tupclk_core.toml, kind analog, its extraction):
 49.96 MHz (tt), 43.40 MHz (ss_cold), 55.44 MHz (ff_hot) at code 32 (core
@@ -144,9 +141,8 @@ bench; row core_f, 35-65 MHz); DRC zero, LVS match.
 
 Rows open in this run (signoff/pending): the project's score row at ff_hot
 (-0.046 mV/K against +-0.04) and its tail-ratio row itail (-3.34/+1.51 % at
-ss_cold against +-0.3 %); the project's supply ripple row at tt and ss_cold
-(see the ripple plot below); the stretch row psrr; the aims sigma(f) 2 % and
-CI time 30 minutes.
+ss_cold against +-0.3 %), both out of reach on three recorded attempts;
+the aims sigma(f) 2 % and CI's time.
 
 ## Plots
 
