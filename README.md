@@ -188,7 +188,7 @@ doc/ds_ripple.txt).
 | flow/ | the counter through the kit's stock OpenROAD flow: config.mk, constraint.sdc, run.sh, final_sta.tcl |
 | tests/ | tcltest suite (tests/all.tcl), cases/, fixtures/, faults/ (planted faults) |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
-| doc/ | datasheet.md with its plots (ds_*.png, ds_*.txt, layout.png); design-notes.md: each failure (cause, fix), the sweep rounds, the attempts at missed rows, past figures and CI runs; design_review.rst: every review finding with its case, severity, fix and test, and corner_plan.rst, the corner plan it read |
+| doc/ | datasheet.md with its plots (ds_*.png, ds_*.txt, layout.png); design-notes.md: each failure (cause, fix), the sweep rounds, the attempts at missed rows, past figures and CI runs; design_review.rst: every review finding with its case, severity, fix and test, corner_plan.rst and ldo_plan.rst, the plans its rounds read before the build (the regulator plan's figures are prototypes, not the built LDO); attempts/, the three recorded attempts of each row out of reach |
 | scripts/ | set-up, the kit header for block runs, gen_comp.tcl (writes the generated compensation cell, xschem/tupclk_comp.sch, and R201's unit table for the layout), reduce_extracted.tcl (the simulated netlist from the extraction), layout_png.py (the layout's picture), ds_plots.tcl, jitter.tcl and ripple_sweep.tcl (the datasheet's sweeps, plots and jitter estimate) |
 
 ## Cost of a frequency point
