@@ -1011,8 +1011,10 @@ be judged over this whole range, not at 1 MHz alone.
   (3) The two configurations' `signoff run`s run at once (Makefile,
   `signoff`) and tstep and cnt are listed first in signoff/tupclk.toml, so
   the core's short sign-off and the longest runs no longer leave cores
-  idle at the end. This needs a whole CI run to measure and has not had
-  one.
+  idle at the end. signoff starts its runs in the order of the rows, not
+  of the benches, so the order in the file changed nothing (clk and trim
+  ran first in both clean-clone runs); with both at once up to sixteen
+  sessions shared eight cores ("CI after this round", below).
 
   | bench, corner | figures, old setting | figures, new setting | CPU s, old | CPU s, new |
   |---|---|---|---|---|
