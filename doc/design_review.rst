@@ -431,87 +431,86 @@ triode-MOS nulling resistor. A res_high_po in its place would change the
 specification's block list, so ts18 cannot be built as it stands.
 
 R28 The filter capacitor loads the reference during start-up
-  Failing case (tran deck copy, ss_cold, code 32, ts18 with an
-  nfet_01v8_lvt 2/0.5 switch from VBG to VBGF and the detector of R29):
-  VBG is 0.672 V at 3 us and 0.7816 V at 5 us against 0.7910 V final,
-  because the reference's output now charges MCF's 2.5 pF through the
-  switch. V_ref is 325 mV low at 3 us and 34.0 mV low at 5 us (about
-  4.8 % of f at 1.4 % per 10 mV, against 2 %), and VBGF is 0.7709 V at
-  5 us. The same deck with ts18 unfiltered (ts18nf) has VBG at 0.7902 V at
-  3 us and V_ref within 0.70 mV at 3 us and 0.03 mV at 5 us; today's
-  regulator has V_ref 6.8 mV low at 3 us and within 0.03 mV at 5 us. The
-  plan's diode path (ts13, tt) already showed VBG 9.8 mV low at 5 us, and
-  the switch makes that loading worse, not better. ts18 itself, with the
-  diodes, is worse again at ss_cold: VBG 0.529 V at 3 us and 20.4 mV low
-  at 5 us, V_ref 74.5 mV low at 5 us. At ff_hot the switch variant starts
-  in time (V_ref 2.98 mV low at 3 us, 0.01 mV at 5 us), but only because
-  its switch never opens there (R29). Severity: locked
-  (startup at ss_cold). Fix: keep VBG unloaded while the filter charges,
-  for example by precharging VBGF from a follower of VBG (or a second
-  output leg of the reference) that is disconnected at release, so only
-  the follower's offset is left to settle through RF. Test: the tran deck
-  at three corners with VBG's and VBGF's settling beside V_ref's, then
-  startup, startup_ends and ref_start on the schematic. As built: not the follower. MCF is 4/15 (about 0.5 pF, a fifth) behind a
-  longer res_xhigh_po (0.35/130, about 0.75 MOhm), so VBG's own start is
-  barely loaded, and the start-up switch MSW shorts RF until VBGF passes
-  about 0.5 V (R29). Result (signoff sim startup, 10 us record,
-  schematic regulator, extracted core): every period from 5 us within
-  -0.87 % at ss_cold (codes 0/32/63: -0.82/-0.87/-0.85 %) and -0.098 % at
-  tt, against 2 % (0.058 % before the change), V_CTRL settled from
+  Failing case (tran deck copy, ss_cold, code 32, ts18 with an nfet_01v8_lvt
+  2/0.5 switch from VBG to VBGF and the detector of R29): VBG is 0.672 V at
+  3 us and 0.7816 V at 5 us against 0.7910 V final, because the reference's
+  output now charges MCF's 2.5 pF through the switch. V_ref is 325 mV low at
+  3 us and 34.0 mV low at 5 us (about 4.8 % of f at 1.4 % per 10 mV, against
+  2 %), and VBGF is 0.7709 V at 5 us. The same deck with ts18 unfiltered
+  (ts18nf) has VBG at 0.7902 V at 3 us and V_ref within 0.70 mV at 3 us and
+  0.03 mV at 5 us; today's regulator has V_ref 6.8 mV low at 3 us and within
+  0.03 mV at 5 us. The plan's diode path (ts13, tt) already showed VBG 9.8
+  mV low at 5 us, and the switch makes that loading worse, not better. ts18
+  itself, with the diodes, is worse again at ss_cold: VBG 0.529 V at 3 us
+  and 20.4 mV low at 5 us, V_ref 74.5 mV low at 5 us. At ff_hot the switch
+  variant starts in time (V_ref 2.98 mV low at 3 us, 0.01 mV at 5 us), but
+  only because its switch never opens there (R29). Severity: locked (startup
+  at ss_cold). Fix: keep VBG unloaded while the filter charges, for example
+  by precharging VBGF from a follower of VBG (or a second output leg of the
+  reference) that is disconnected at release, so only the follower's offset
+  is left to settle through RF. Test: the tran deck at three corners with
+  VBG's and VBGF's settling beside V_ref's, then startup, startup_ends and
+  ref_start on the schematic. As built: not the follower. MCF is 4/15 (about
+  0.5 pF, a fifth) behind a longer res_xhigh_po (0.35/130, about 0.75 MOhm),
+  so VBG's own start is barely loaded, and the start-up switch MSW shorts RF
+  until VBGF passes about 0.5 V (R29). Result (signoff sim startup, 10 us
+  record, schematic regulator, extracted core): every period from 5 us
+  within -0.87 % at ss_cold (codes 0/32/63: -0.82/-0.87/-0.85 %) and -0.098
+  % at tt, against 2 % (0.058 % before the change), V_CTRL settled from
   6.2-6.3 us at ss_cold; refstart at tt 0.99998. Status: closed; the
   start-up row keeps about 1.1 % of its 2 % at ss_cold.
 
 R29 An inverter-pair release level follows VDD and the corner
   Failing case (block deck, one inverter from VDD, input swept 0 to VDD):
-  pfet_01v8 10/0.15 with nfet_01v8 0.42/8 switches at 1.199 V (tt),
-  0.851 V (ss_cold) and 1.603 V (ff_hot). The four other sizings tried
-  (from 1/0.15 with 0.42/0.15 to 20/0.15 with 0.42/20) spread the same
-  way, 0.89/0.78/0.99 V up to 1.29/0.91/1.71 V, because the switching
-  point rides on VDD minus the pfet's threshold. At ff_hot V_ref settles
-  at 1.278 V, below the switching point, so the switch never opens: psrr
-  deck copy, ff_hot, code 32, ts18 with switch and detector, gives psrr
-  25.19 dB and VBGF's rejection 24.40 dB against 29.17 dB and 29.12 dB with
-  the filter working. At ss_cold the same detector releases at 1.54 us,
-  with V_ref near 0.85 V, which leaves R28's settling. No single sizing
-  releases between 1.25 V and 1.278 V at every corner. Severity: margin
-  (psrr at ff_hot holds with 5.2 dB) and locked through R28. Fix: refer the
-  release to the reference, not to VDD, for example a small comparator on
-  IB between FB and VBG with a built-in offset of some 10-20 mV. Test: the
-  detector's release level at three corners and at 1.62 and 1.98 V at tt,
-  then the psrr deck with the detector in place at every corner. As built: the detector reads VBGF, not VREF or
-  VDD: an nfet_01v8_lvt (MIN 1/1) on VBGF against a long pfet pull-up with
-  its gate at VSS (MIP 0.42/20), so the switch opens once VBGF passes
-  about 0.5 V whatever the supply, and MIP's gate no longer couples VDD
-  into VBGF (with its gate on VBGF psrr fell to 21.8 dB at tt). Result
-  (signoff sim ldo_psrr, the detector in place): 23.0/24.7/25.5 dB at
-  ss_cold/tt/ff_hot. Not run: the release level swept at 1.62 and 1.98 V
-  at tt. Status: closed for the psrr row; the supply sweep of the release
-  level not run.
+  pfet_01v8 10/0.15 with nfet_01v8 0.42/8 switches at 1.199 V (tt), 0.851 V
+  (ss_cold) and 1.603 V (ff_hot). The four other sizings tried (from 1/0.15
+  with 0.42/0.15 to 20/0.15 with 0.42/20) spread the same way,
+  0.89/0.78/0.99 V up to 1.29/0.91/1.71 V, because the switching point rides
+  on VDD minus the pfet's threshold. At ff_hot V_ref settles at 1.278 V,
+  below the switching point, so the switch never opens: psrr deck copy,
+  ff_hot, code 32, ts18 with switch and detector, gives psrr 25.19 dB and
+  VBGF's rejection 24.40 dB against 29.17 dB and 29.12 dB with the filter
+  working. At ss_cold the same detector releases at 1.54 us, with V_ref near
+  0.85 V, which leaves R28's settling. No single sizing releases between
+  1.25 V and 1.278 V at every corner. Severity: margin (psrr at ff_hot holds
+  with 5.2 dB) and locked through R28. Fix: refer the release to the
+  reference, not to VDD, for example a small comparator on IB between FB and
+  VBG with a built-in offset of some 10-20 mV. Test: the detector's release
+  level at three corners and at 1.62 and 1.98 V at tt, then the psrr deck
+  with the detector in place at every corner. As built: the detector reads
+  VBGF, not VREF or VDD: an nfet_01v8_lvt (MIN 1/1) on VBGF against a long
+  pfet pull-up with its gate at VSS (MIP 0.42/20), so the switch opens once
+  VBGF passes about 0.5 V whatever the supply, and MIP's gate no longer
+  couples VDD into VBGF (with its gate on VBGF psrr fell to 21.8 dB at tt).
+  Result (signoff sim ldo_psrr, the detector in place): 23.0/24.7/25.5 dB at
+  ss_cold/tt/ff_hot. Not run: the release level swept at 1.62 and 1.98 V at
+  tt. Status: closed for the psrr row; the supply sweep of the release level
+  not run.
 
 R30 The diode pair MSU1/2 stops the operating point at ss_cold
-  Failing case (ldo_ac deck copy, ss_cold, code 0, ts18): gmin stepping
-  and source stepping fail and the transient operating point had not
-  finished after seven minutes (the plan's prototype run); a copy with a .nodeset of every regulator
-  node at its psrr-deck value failed the same way and was stopped after
-  three minutes. The same deck without MSU1 and MSU2 (ts18nd) converges
-  at once and gives 61.0 deg. With the pair in place, pm_ldo at ss_cold
-  cannot be shown, and a check that cannot run fails. Severity: locked
-  (pm_ldo at ss_cold). Fix: leave the gate-to-terminal diodes out of the
-  filter and start it by R28's precharge. Test: ldo_ac at ss_cold, codes 0,
-  32 and 63, converging without the transient operating point. As built: no diode pair; the filter starts through
-  MSW (R28, R29). Result (signoff sim ldo_ac, ss_cold): codes 0/32/63
-  converge at once and give 64.2/68.5/75.0 deg. Status: closed.
+  Failing case (ldo_ac deck copy, ss_cold, code 0, ts18): gmin stepping and
+  source stepping fail and the transient operating point had not finished
+  after seven minutes (the plan's prototype run); a copy with a .nodeset of
+  every regulator node at its psrr-deck value failed the same way and was
+  stopped after three minutes. The same deck without MSU1 and MSU2 (ts18nd)
+  converges at once and gives 61.0 deg. With the pair in place, pm_ldo at
+  ss_cold cannot be shown, and a check that cannot run fails. Severity:
+  locked (pm_ldo at ss_cold). Fix: leave the gate-to-terminal diodes out of
+  the filter and start it by R28's precharge. Test: ldo_ac at ss_cold, codes
+  0, 32 and 63, converging without the transient operating point. As built:
+  no diode pair; the filter starts through MSW (R28, R29). Result (signoff
+  sim ldo_ac, ss_cold): codes 0/32/63 converge at once and give
+  64.2/68.5/75.0 deg. Status: closed.
 
 R31 A native diode pair shunts RF at its short bins
   Failing case (block deck, one diode-connected device with its source at
-  0.78 V, bulk at VSS and 10 mV across): nfet_03v3_nvt 2/0.5 reads
-  11.6 kOhm (tt), 117 kOhm (ss_cold) and 5.0 kOhm (ff_hot), so a pair of
-  them across the 180 kOhm RF moves the filter's pole more than tenfold at
-  tt and ff_hot. At 0.42/0.9, the longest bin the kit has, it reads
-  92 MOhm (tt) and 1.9 MOhm (ff_hot); nfet_01v8_lvt 1/1 reads above
-  11 GOhm at every corner. Severity: margin (the filter's rejection at
-  tt and ff_hot). Fix: if the native pair is used, 0.42/0.9 or longer
-  stacks, and its leftover voltage across RF at release checked at every
-  corner. Test: the psrr deck with VBGF's rejection at three corners.
-  As built: no native device; the start-up
-  path is MSW. Status: closed (not used).
+  0.78 V, bulk at VSS and 10 mV across): nfet_03v3_nvt 2/0.5 reads 11.6 kOhm
+  (tt), 117 kOhm (ss_cold) and 5.0 kOhm (ff_hot), so a pair of them across
+  the 180 kOhm RF moves the filter's pole more than tenfold at tt and
+  ff_hot. At 0.42/0.9, the longest bin the kit has, it reads 92 MOhm (tt)
+  and 1.9 MOhm (ff_hot); nfet_01v8_lvt 1/1 reads above 11 GOhm at every
+  corner. Severity: margin (the filter's rejection at tt and ff_hot). Fix:
+  if the native pair is used, 0.42/0.9 or longer stacks, and its leftover
+  voltage across RF at release checked at every corner. Test: the psrr deck
+  with VBGF's rejection at three corners. As built: no native device; the
+  start-up path is MSW. Status: closed (not used).
