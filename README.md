@@ -236,7 +236,8 @@ takes about 11 s alone at tt, against about 16 s here).
 
 In all 253 CPU minutes of ngspice. The whole `.ci/run` (set-up, build,
 layout and extraction, 140 tests and both sign-offs) took 34.6 minutes
-of wall time. The same clean-clone `.ci/run`, restricted to two cores
+of wall time (a second clean-clone run, of commit 6d67851, 35.2 minutes
+with every figure the same). The same clean-clone `.ci/run`, restricted to two cores
 (`taskset -c 0,1`), took 107.9 minutes on 2026-12-26 for commit 4a8bdd5,
 which is before the two-stage LDO and with the start-up bench at 8 us,
 with the same verdicts. Both miss the plan's budget of 20 minutes on

@@ -1114,7 +1114,8 @@ be judged over this whole range, not at 1 MHz alone.
   value took 11.8 s, for timing only.
 - **CI after this round.** `.ci/run` on a clean clone of commit 034515c
   took 34.6 minutes on an idle 8-core machine (253 CPU-minutes of ngspice,
-  README's cost table), every row as in README's results; restricted to
+  README's cost table), every row as in README's results (commit 6d67851,
+  a docs change later, 35.2 minutes and the same figures); restricted to
   two cores, commit 4a8bdd5 (before the two-stage LDO, start-up at 8 us)
   took 107.9 minutes, the same verdicts. Against the plan's 20 and 90
   minutes both miss (signoff/pending, ci_time): the ripple bench, the
