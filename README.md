@@ -59,7 +59,8 @@ faults (two in circuits, one in the layout, one in the logic) are each
 caught. The LDO's error amplifier has two stages of its own, Miller
 compensation by a triode-MOS pair and cap_mim_m3_1, and a filtered VBG, so
 it rejects a 1 MHz supply ripple by 23-25 dB and the clock moves by at most
-0.19 % under 20 mV pp of it. The datasheet is doc/datasheet.md. Open
+0.19 % under 20 mV pp of it (ldo_psrr and ripple at every corner, CI's
+run of commit 034515c, extracted core). The datasheet is doc/datasheet.md. Open
 (signoff/pending): the project's score row at ff_hot and its tail-ratio
 row (itail), both out of reach on three recorded attempts, sigma(f)
 before trim against its 2 % aim, and CI's time (34.6 minutes on 8 cores,

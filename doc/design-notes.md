@@ -218,9 +218,12 @@ before a row may be called out of reach.
   0.1 mV for 0.21 us": from the operating point the ring's start pulls
   V_ref to 1.313 V at 50 ns, and V_ref then still wanders by about
   0.2 mV (1.3201-1.3203 V) up to 0.6 us, where the old regulator had
-  settled by 0.3 us. Cause, not yet probed: a slow settling part of the
-  two-stage loop (the dominant pole at D1 with CC1's zero). Fix: none yet,
-  so the ripple row has no figure at ss_cold.
+  settled by 0.3 us. Cause: after the ring's start the regulator recovers
+  in about 0.2 us, then VBGF, kicked through M2's gate, creeps back through
+  RF (a 1.5 us run of the whole IP at ss/-40/1.62, code 49: V_ref 1.32023 V
+  at 0.28 us, 1.32002 V at 0.59 us, 1.31999 V at 1.5 us). Fix: the sine
+  starts at 0.9 us; ss_cold gives -0.19/+0.19 % (signoff sim ripple, and
+  CI's run of commit 034515c).
 - **Tracking nulling device by a replica, no headroom at ss_cold.** A
   triode pfet at D1 whose gate sat one replica V_SG below a diode copy of
   MP3 (MP10 4/2 and MP11 1/2 in series, 4 uA): at ss/-40/1.62 the two
@@ -906,11 +909,13 @@ A buck converter on the SoC leaves ripple near 1 MHz on VDD, so the ripple
 bench puts a sine of 20 mV pp in series with the supply, behind the
 fixture's 0.5 Ohm. It first trims the IP at 27 C and 1.8 V with the trim
 bench's search, then runs the trimmed code at the corner's supply and
-temperature from its operating point. The sine starts at 0.6 us, after
+temperature from its operating point. The sine starts at 0.9 us, after
 V_CTRL's and V_ref's per-period means have held within 0.1 mV for 0.21 us
-(V_ref gets there at about 0.3 us at ss_cold), and the settled frequency
+(0.6 us with the one-stage regulator, Regulator), and the settled frequency
 is read over the 0.25 us before it. Every period of the three whole cycles
 that follow is compared with that frequency.
+
+With the one-stage regulator (`signoff sim` at each corner):
 
 | corner | code | settled f (MHz) | lowest/highest period (%) | V_ref swing (mV pp) | CPU s |
 |---|---|---|---|---|---|
@@ -925,12 +930,15 @@ follows V_ref. The static figure (0.33 %/V at tt) would predict 0.007 % for
 20 mV, under a hundredth of what the ripple does, so a slow supply sweep
 says nothing about this case. The row was missed at tt and ss_cold and
 waited for more LDO rejection at 1 MHz. With the two-stage regulator
-(Regulator, attempt 3) `signoff sim` of ripple gives -0.08/+0.11 % at tt
-(trimmed code 34); ss_cold's run stops before its sine (Regulator).
+(Regulator, attempt 3) CI's run of commit 034515c gives -0.08/+0.10 %
+(tt, code 34), -0.19/+0.19 % (ss_cold, code 49) and -0.06/+0.08 % (ff_hot,
+code 17), inside the +-0.2 % aim.
 
 The sweep over the ripple's frequency (`make ripple-sweep`, tt, code 34,
-two sessions, 15.6 minutes and 30.8 CPU minutes) puts the worst case near
-1 MHz. From 0.1 to 1 MHz the deviation grows with V_ref's swing
+two sessions, 15.6 minutes and 30.8 CPU minutes), with the one-stage
+regulator, put the worst case near 1 MHz. With the two-stage regulator it
+stays within -0.22/+0.19 %, worst at 2 MHz (doc/ds_ripple.txt, 35.6 CPU
+minutes; datasheet). From 0.1 to 1 MHz the deviation grows with V_ref's swing
 (-0.10/+0.10 % with 1.4 mV pp at 0.1 MHz). Above it V_ref still swings
 13-16 mV pp, while the deviation falls to about +-0.2 % at 5 and 10 MHz
 (the sweep does not separate the paths by which V_ref reaches the ring).
