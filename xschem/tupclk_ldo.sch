@@ -115,7 +115,7 @@ C {lab_pin.sym} 780 700 0 0 {name=l49 lab=IB}
 C {lab_pin.sym} 820 730 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 820 700 0 1 {name=l51 lab=VSS}
 T {MZN, MZ: Cc1's nulling resistor,
-about 10 kOhm at every corner.
+about 10-12.5 kOhm over the corners.
 At D1 the nfet's V_GS is MP3's V_SG
 and the pfet's is VDD minus it:
 one gains what the other loses} 1000 -10 0 0 0.2 0.2 {}
