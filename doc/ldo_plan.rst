@@ -355,3 +355,126 @@ written by the same rule as ``make loop``), the load of
 ``benches/ldo_load.spice`` at the code, and the bench's control block, to
 which the psrr deck adds the rejection at VBG and VBGF and the ldo_ac deck
 the loop gain at 1 MHz.
+
+Revision: a servo for CC1's nulling pair
+========================================
+
+The two-stage regulator as built holds 45 deg at the three locked corners
+but not at 1.62 V at any process. pm_ldo_range (ldo_ac at -40/27/85 C x
+1.62/1.8/1.98 V x codes 0/32/63 at each process) gives 21.5 deg at ss, 85 C,
+1.62 V, code 63; 13 of its 81 points are under 45 deg, all at 1.62 V.
+
+Cause
+-----
+
+Near its unity-gain frequency the loop gain is about gm1 R_Z1 gm3 / (2 pi
+C_C2) times the divider's 3/5, because above the nulling zero the first
+stage's current reaches the pass gate through R_Z1 and CC2 integrates it at
+VREF. gm1 and gm3 come from the constant-gm reference and stay within
+0.15-0.18 mS and 0.28-0.33 mS over every crossing, but the pair of MZN
+(gate at VDD) and MZ (gate at VSS) reads 7.8 kOhm (ff, -40 C, 1.98 V) to
+17.3 kOhm (ss, 85 C, 1.62 V). MZ's V_SG is D1, which follows VDD, and both
+devices lose mobility with temperature. The crossing moves from 10 to
+15-17 MHz, into the pass gate's and output's poles.
+
+The loop needs a nulling resistance that stays put. With CC1's pair
+replaced by a fixed resistor (deck copies, 54 points: codes 0 and 63 at
+every crossing and process):
+
+======== ========================================================= ==========
+R_Z1     points under 50 deg                                       worst
+======== ========================================================= ==========
+6 kOhm   38, worst at hot and high supply at code 0                29.4 deg
+8 kOhm   ff/85/1.98, ff/27/1.98, ff/85/1.8 and tt/85/1.98, code 0  44.2 deg
+10 kOhm  none                                                      54.7 deg
+11 kOhm  none                                                      54.1 deg
+12 kOhm  ff/-40/1.62/63                                            45.9 deg
+13 kOhm  seven, all at 1.62 V                                      37.0 deg
+14 kOhm  18, worst at cold and low supply                          27.7 deg
+======== ========================================================= ==========
+
+So R_Z1 has to hold within about 9-11.5 kOhm. The best value leans low at
+cold and low supply (8-9 kOhm) and high at hot and high supply (12-13
+kOhm).
+
+Why the pair stays complementary
+--------------------------------
+
+D1 sits one MP3 V_SG below VDD: 0.73 V at ss/-40/1.62, 1.32 V at
+ff/85/1.98. At -40 C and 1.62 V an lvt pfet at D1 has no gate drive left
+even with its gate at VSS (V_SG 0.73-0.86 V against thresholds of
+0.62-0.84 V), so the nfet must carry the pair there. At 85 C and 1.98 V the
+nfet's V_GS (MP3's V_SG, 0.66 V) is 0.04 V above its threshold, so the pfet
+must carry it. A replica with two V_SG in series under VDD, the textbook
+bias, does not fit at ss/-40/1.62 (the earlier attempt in the design
+notes). The nfet therefore keeps its gate at VDD, and the pfet's gate
+becomes the output of a small servo that holds the pair's conductance at
+that of a res_high_po reference.
+
+Circuit
+-------
+
+======== ================ ============ =============================================
+Device   Kind             W/L (nf)     Role
+======== ================ ============ =============================================
+MZN      nfet_01v8_lvt    1.75/1       nulling nfet, gate VDD, carries the pair
+                                       at cold and low supply (was 1.5/1)
+MZ       pfet_01v8_lvt    6/0.5        nulling pfet, gate NGP from the servo
+                                       (was 1.5/1 with its gate at VSS)
+MRD      pfet_01v8_lvt    10/2         diode from VDD: DR, a copy of D1 at 0.8
+                                       times MP3's current density, 30-50 mV
+                                       above D1
+MRN      nfet_01v8_lvt    1.75/1       replica of MZN, DR to XR, gate VDD
+MRP      pfet_01v8_lvt    6/0.5        replica of MZ, DR to XR, gate NGP
+RZR      res_high_po      0.69/20      reference, DR to YR, about 10 kOhm
+MSX, MSY nfet_01v8        20/1 (2)     4 uA each out of XR and YR (2 x MNB)
+MBN      nfet_01v8        10/1         2 uA into the servo amplifier's pfet bias
+MBP      pfet_01v8_lvt    8/2          its diode
+MAT      pfet_01v8_lvt    8/2          the amplifier's 2 uA tail
+MA1, MA2 pfet_01v8_lvt    20/8         input pair on XR and YR, large for offset
+MAL1/2   nfet_01v8        4/8          mirror load, output NGP on MA2's side
+MCG      pfet_01v8        10/10        NGP to VDD, about 1 pF: the servo's
+                                       dominant pole, and NGP follows VDD's
+                                       ripple as D1 does
+======== ================ ============ =============================================
+
+If the replica reads more than RZR, XR falls below YR, MA1 takes more of
+the tail, the mirror pulls NGP down and both pfets conduct more. Where the
+nfet alone already exceeds RZR's conductance (cold, low supply), NGP rises
+and MZ turns off, so R_Z1 is the nfet's alone there (7.7-9.8 kOhm).
+Because the replica's channel runs from DR down to XR, 45 mV below, its
+nfet sees more V_GS than MZN and its pfet's conductance is lower than
+MZ's at the same gate: the servo reads the pair lower where the nfet
+carries and higher where the pfet carries, which is the lean the loop
+wants. The servo adds about 12.5 uA.
+
+Prototype figures
+-----------------
+
+Deck copies of ldo_ac (schematic regulator and reference, the extracted
+core as load), the servo above (variant s6b). R_Z1 is 1/(gds of MZN + gds
+of MZ) at the operating point, code 32:
+
+============ ============ ============ ============ ============ ============
+process      -40/1.62     27/1.8       85/1.62      85/1.98      -40/1.98
+============ ============ ============ ============ ============ ============
+tt           9.83 k       11.08 k      11.67 k      11.49 k      10.29 k
+ss           7.68 k       12.00 k      13.00 k      12.85 k      9.57 k
+ff           9.40 k       9.66 k       10.08 k      9.90 k       9.29 k
+as built     7.8-17.3 k over the same 15 points
+============ ============ ============ ============ ============ ============
+
+Phase margin over pm_ldo_range's 81 points: 59.7-73.4 deg (tt),
+53.9-77.1 deg (ss), 55.3-69.7 deg (ff), against 28.9-71.4, 21.5-75.4 and
+38.9-67.6 deg as built. The lowest are ss/85/1.62/63 (53.9 deg, UGF
+11.8 MHz), ss/27/1.62/63 (54.5 deg) and ff/85/1.98/0 (55.3 deg, UGF
+5.9 MHz). The loop gain at 1 MHz is unchanged within 0.5 dB (16.4 dB at
+ss/85/1.62/63, 22.7 dB at ff/85/1.98/0), so psrr should not move.
+
+Not run yet: mismatch (the amplifier's input offset, about 1.2 mV sigma
+by its areas, on the 45 mV across the replica), start-up and ripple with
+the servo in place, the servo loop's own margin, and the operating point's
+convergence over many seeds. A variant with MRD at MP3's density (DR within
+3 mV of D1) gave 46.0 deg at ss/27/1.62/63, and one with the replica split
+into two halves around DR gave 52.0 deg at ff/85/1.98/0, so the lean above
+is kept.
