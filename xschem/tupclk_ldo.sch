@@ -10,6 +10,12 @@ the lvt pair M1/M2 into the mirror MP1/MP2 (output D1, on M1's side), then the
 common-source stage MP3/MN3 (output G), which drives the pass device MPASS.
 Stage 2 inverts, so FB up -> D1 down -> G up -> VREF down.
 Cc1 (G to D1, through the nulling pair MZ/MZN) sets the dominant pole at D1.
+Above the nulling zero the loop gain scales with the pair's resistance, so the
+pair must not follow VDD and temperature. A servo holds it: MRD copies D1 at DR,
+the replica MRN/MRP carries MSX's current down from DR, and the amplifier
+MA1/MA2 moves MZ's and MRP's gate NGP until the replica drops as much as RZR
+does. Where MZN alone already conducts more (cold, low supply), NGP rises and
+MZ is off.
 Cc2 (VREF to G, through MZ2/MZN2) splits the pass gate's pole from the output's.
 MP3's source is VDD and its gate sits on the VDD-referred mirror, so supply
 ripple reaches the pass gate nearly in common with MPASS's source.
@@ -18,7 +24,8 @@ MIN is off and MIP holds MSW on and shorts RF, so VBGF rises with VBG; past
 about 0.5 V the switch opens and the rest settles through RF. MCF is kept at
 0.5 pF because VBG's own output is high impedance and a larger cap slows it.
 Worst stack, ss -40 C 1.62 V: tail 0.20 V (MNT, weak inversion), D1 0.73 V,
-G 0.82 V at code 32; MPASS V_SD 0.30 V.} -1200 -900 0 0 0.3 0.3 {}
+G 0.82 V at code 32; MPASS V_SD 0.30 V. Servo tail MAT: V_SD 0.18-0.21 V
+against a V_DSAT of 0.17-0.20 V at 85 C.} -1200 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -1100 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1100 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1100 -320 0 0 {name=p3 lab=VBG}
@@ -114,19 +121,19 @@ C {lab_pin.sym} 820 670 0 1 {name=l48 lab=G}
 C {lab_pin.sym} 780 700 0 0 {name=l49 lab=IB}
 C {lab_pin.sym} 820 730 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 820 700 0 1 {name=l51 lab=VSS}
-T {MZN, MZ: Cc1's nulling resistor,
-about 10-12.5 kOhm over the corners.
-At D1 the nfet's V_GS is MP3's V_SG
-and the pfet's is VDD minus it:
-one gains what the other loses} 1000 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 100 0 0 {name=MZN L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MZN, MZ: Cc1's nulling resistor, 9-12.5 kOhm.
+MZN (gate VDD) carries it at cold and low
+supply, where D1 leaves MZ no gate drive.
+MZ's gate NGP comes from the servo below.
+Both large for matching with MRN, MRP} 1000 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 100 0 0 {name=MZN L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 70 0 1 {name=l52 lab=D1}
 C {lab_pin.sym} 1100 100 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1140 130 0 1 {name=l54 lab=Z}
 C {lab_pin.sym} 1140 100 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 100 0 0 {name=MZ L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 100 0 0 {name=MZ L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 70 0 1 {name=l56 lab=Z}
-C {lab_pin.sym} 1420 100 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 1420 100 0 0 {name=l57 lab=NGP}
 C {lab_pin.sym} 1460 130 0 1 {name=l58 lab=D1}
 C {lab_pin.sym} 1460 100 0 1 {name=l59 lab=VDD}
 T {CC1: about 7 pF,
@@ -187,3 +194,100 @@ C {lab_pin.sym} 2740 -230 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 2700 -200 0 0 {name=l91 lab=VREF}
 C {lab_pin.sym} 2740 -170 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 2740 -200 0 1 {name=l93 lab=VSS}
+T {MRD: DR, a copy of D1 at 0.85 x
+MP3's current density, 25-45 mV
+above D1, so the replica's channel
+spans D1} 1000 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1100 0 0 {name=MRD L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 1070 0 1 {name=ls1 lab=VDD}
+C {lab_pin.sym} 1100 1100 0 0 {name=ls2 lab=DR}
+C {lab_pin.sym} 1140 1130 0 1 {name=ls3 lab=DR}
+C {lab_pin.sym} 1140 1100 0 1 {name=ls4 lab=VDD}
+T {MRN, MRP: replica
+of MZN, MZ} 1320 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1100 0 0 {name=MRN L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 1070 0 1 {name=ls5 lab=DR}
+C {lab_pin.sym} 1420 1100 0 0 {name=ls6 lab=VDD}
+C {lab_pin.sym} 1460 1130 0 1 {name=ls7 lab=XR}
+C {lab_pin.sym} 1460 1100 0 1 {name=ls8 lab=VSS}
+T {} 1640 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1100 0 0 {name=MRP L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 1070 0 1 {name=ls9 lab=DR}
+C {lab_pin.sym} 1740 1100 0 0 {name=ls10 lab=NGP}
+C {lab_pin.sym} 1780 1130 0 1 {name=ls11 lab=XR}
+C {lab_pin.sym} 1780 1100 0 1 {name=ls12 lab=VDD}
+T {RZR: the pair reads about
+1.1 x RZR where the
+servo acts} 1960 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1100 0 0 {name=RZR W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 1070 0 1 {name=ls13 lab=DR}
+C {lab_pin.sym} 2080 1130 0 1 {name=ls14 lab=YR}
+C {lab_pin.sym} 2060 1100 0 0 {name=ls15 lab=VSS}
+T {MSX, MSY: 3.4 uA, about
+35 mV across replica and
+RZR; L=2 for matching} 2280 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=MSX L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 1 {name=ls16 lab=XR}
+C {lab_pin.sym} 2380 1100 0 0 {name=ls17 lab=IB}
+C {lab_pin.sym} 2420 1130 0 1 {name=ls18 lab=VSS}
+C {lab_pin.sym} 2420 1100 0 1 {name=ls19 lab=VSS}
+T {} 2600 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1100 0 0 {name=MSY L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1070 0 1 {name=ls20 lab=YR}
+C {lab_pin.sym} 2700 1100 0 0 {name=ls21 lab=IB}
+C {lab_pin.sym} 2740 1130 0 1 {name=ls22 lab=VSS}
+C {lab_pin.sym} 2740 1100 0 1 {name=ls23 lab=VSS}
+T {MBN, MBP: 2 uA
+pfet bias} 1000 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1450 0 0 {name=MBN L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1420 0 1 {name=ls24 lab=PB}
+C {lab_pin.sym} 1100 1450 0 0 {name=ls25 lab=IB}
+C {lab_pin.sym} 1140 1480 0 1 {name=ls26 lab=VSS}
+C {lab_pin.sym} 1140 1450 0 1 {name=ls27 lab=VSS}
+T {} 1320 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1450 0 0 {name=MBP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 1420 0 1 {name=ls28 lab=VDD}
+C {lab_pin.sym} 1420 1450 0 0 {name=ls29 lab=PB}
+C {lab_pin.sym} 1460 1480 0 1 {name=ls30 lab=PB}
+C {lab_pin.sym} 1460 1450 0 1 {name=ls31 lab=VDD}
+T {MAT: servo tail, 2 uA} 1640 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1450 0 0 {name=MAT L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1780 1420 0 1 {name=ls32 lab=VDD}
+C {lab_pin.sym} 1740 1450 0 0 {name=ls33 lab=PB}
+C {lab_pin.sym} 1780 1480 0 1 {name=ls34 lab=ST}
+C {lab_pin.sym} 1780 1450 0 1 {name=ls35 lab=VDD}
+T {MA1, MA2: pfet pair so NGP
+reaches 0.15 V; 20/8 for offset;
+well at ST keeps MAT saturated} 1960 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1450 0 0 {name=MA1 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1420 0 1 {name=ls36 lab=ST}
+C {lab_pin.sym} 2060 1450 0 0 {name=ls37 lab=XR}
+C {lab_pin.sym} 2100 1480 0 1 {name=ls38 lab=SA}
+C {lab_pin.sym} 2100 1450 0 1 {name=ls39 lab=ST}
+T {} 2280 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1450 0 0 {name=MA2 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1420 0 1 {name=ls40 lab=ST}
+C {lab_pin.sym} 2380 1450 0 0 {name=ls41 lab=YR}
+C {lab_pin.sym} 2420 1480 0 1 {name=ls42 lab=NGP}
+C {lab_pin.sym} 2420 1450 0 1 {name=ls43 lab=ST}
+T {MAL1, MAL2: mirror,
+L=8 for the servo's gain} 1000 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1800 0 0 {name=MAL1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1770 0 1 {name=ls44 lab=SA}
+C {lab_pin.sym} 1100 1800 0 0 {name=ls45 lab=SA}
+C {lab_pin.sym} 1140 1830 0 1 {name=ls46 lab=VSS}
+C {lab_pin.sym} 1140 1800 0 1 {name=ls47 lab=VSS}
+T {} 1320 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1800 0 0 {name=MAL2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1770 0 1 {name=ls48 lab=NGP}
+C {lab_pin.sym} 1420 1800 0 0 {name=ls49 lab=SA}
+C {lab_pin.sym} 1460 1830 0 1 {name=ls50 lab=VSS}
+C {lab_pin.sym} 1460 1800 0 1 {name=ls51 lab=VSS}
+T {MCG: about 1 pF to VDD,
+the servo's dominant pole;
+NGP follows VDD as D1 does} 1640 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1800 0 0 {name=MCG L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1770 0 1 {name=ls52 lab=VDD}
+C {lab_pin.sym} 1740 1800 0 0 {name=ls53 lab=NGP}
+C {lab_pin.sym} 1780 1830 0 1 {name=ls54 lab=VDD}
+C {lab_pin.sym} 1780 1800 0 1 {name=ls55 lab=VDD}
