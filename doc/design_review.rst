@@ -22,7 +22,8 @@ review cases S1-S3 came from a review of the first whole circuit; the third
 round (R19 on) read the corner plan (doc/corner_plan.rst) before any of it
 was built. The fourth round (R28 on) read the
 regulator plan ("Regulator plan: two-stage error amplifier and VBG filter")
-before its schematic was drawn.
+before its schematic was drawn, and the fifth (R33 on) its revision, a servo
+for CC1's nulling pair.
 
 .. contents::
    :local:
@@ -514,3 +515,83 @@ R31 A native diode pair shunts RF at its short bins
   voltage across RF at release checked at every corner. Test: the psrr deck
   with VBGF's rejection at three corners. As built: no native device; the
   start-up path is MSW. Status: closed (not used).
+
+Fifth round: the servo for CC1's nulling pair
+---------------------------------------------
+
+This round read the regulator plan's revision ("Revision: a servo for CC1's
+nulling pair") and its prototype s6b before the schematic was drawn, and
+ran its own deck copies of ldo_ac, the psrr and start-up decks and a 1 MHz
+ripple run (schematic regulator and reference, extracted core, 30 mismatch
+seeds where named). R32 is the fault that started it.
+
+R32 The LDO's margin collapses at 1.62 V
+  ldo_ac: 21.5 deg at ss, 85 C, 1.62 V, code 63; 13 of 81 crossings under
+  45 deg. Cause: CC1's rail-gated pair spans 7.8-17.3 kOhm. Locked. Fix:
+  a servo on the pair (R33-R37). Test: pm_ldo_range. Closed.
+
+R33 Mismatch in the servo spreads R_Z1 by 5.4 %
+  Failing case (ldo_ac deck copies, mismatch on, seeds 1-30, ss, 85 C,
+  1.62 V, code 63, s6b): 40.0-62.4 deg, four seeds under 45 deg; R_Z1 13.24
+  kOhm mean, 0.71 kOhm sigma. One device pair at a time at one sigma: MZ
+  against MRP +3.9 %, MZN against MRN +2.4 %, the amplifier's offset +2.2 %,
+  MSX against MSY -1.9 %, MRD against MP3 -0.3 %. Severity: project
+  (pm_ldo_range on about one die in eight). Fix: larger replica and
+  nulling pairs and sinks, drawn as common-centroid pairs. As built: MZ and
+  MRP 24/1 (three fingers, from 6/0.5), MZN and MRN 3/2 (from 1.75/1), MSX
+  and MSY 20/2 (from 20/1), MAL1/2 8/8 (from 4/8). Result (same decks, 30
+  seeds each): 48.4-65.9 deg at ss/85/1.62/63 (mean 57.9, sigma 4.7; R_Z1
+  12.42 kOhm, sigma 0.58), 51.3 deg worst at ss/27/1.62/63 and 50.1 deg
+  worst at ff/85/1.98/0, none under 45 deg. Status: closed for the row; the
+  common-centroid drawing waits for the regulator's layout.
+
+R34 R_Z1 is a fixed multiple of RZR, and sat above the window at ss
+  Failing case (operating points at 27 crossings, s6b): wherever the servo
+  acts, R_Z1 is 1.11-1.14 times RZR's own chord value, whichever device
+  carries the pair, so the plan's "lean" does not happen; R_Z1 follows
+  RZR's corner (+-14 %) and reads 13.0 kOhm at ss/85/1.62, where the fixed
+  resistor table has seven points under 50 deg. Severity: margin. Fix:
+  treat the offset as a scale and re-centre RZR. As built: RZR 0.69/19 (from
+  0.69/20). Result (operating points, code 32): R_Z1 7.4-12.3 kOhm over the
+  15 points of the plan's table (12.33 kOhm at ss/85/1.62, 10.03 kOhm at
+  ff/85/1.98); signoff sim ldo_ac: pm_ldo_range 61.4 deg worst at tt, 57.6
+  deg at ss_cold's process, 55.9 deg at ff_hot's. Status: closed.
+
+R35 The operating point hangs at ss_cold under mismatch
+  Failing case (ldo_ac deck copies, ss/-40/1.62/32, mismatch seeds 1-40):
+  seeds 6, 11, 25 and 26 did not finish in 120-300 s; without the servo
+  (dummy devices, the same draws) 25 and 26 still hang and 6 and 11 finish.
+  A .nodeset of NGP at 1.4 V lets seed 6 finish. No sign-off row runs the
+  regulator with mismatch. Severity: margin. Fix: find the cause; until
+  then every mismatch record of ldo_ac runs with a time limit and lists its
+  failures. Status: open (pending, ldo_mc_hang).
+
+R36 At 1.62 V the servo runs out of range
+  Failing case (s6b, ss 10-60 C and tt -30 to 10 C at 1.62 V, code 63): NGP
+  at 0.17-0.23 V, the servo's loop gain 0.8-8.3 dB at 100 Hz, XR - YR
+  -2.7 to -4.5 mV on 35-51 mV, so R_Z1 is 6-10 % above target; the margin
+  still holds (52.9-62.3 deg). Severity: margin. Fix: more W/L in MZ and
+  MRP, or state the limit. As built: MZ and MRP 24/1 (W/L 24 against 12).
+  Result: at ss/85/1.62 NGP 0.25 V and XR - YR -2 mV, at ss/27/1.62/63 NGP
+  0.17 V and -3 mV (operating points), so at ss and 1.62 V the pair still
+  sits 5-8 % above the servo's target; the margin there is R33's. Status:
+  closed as a stated limit (schematic note, design notes).
+
+R37 The servo amplifier's tail sits at the edge of saturation
+  Failing case (operating points, 27 crossings, s6b): MAT's V_SD is
+  0.113-0.182 V, under its V_DSAT at nine points (ff/85/1.98: 0.182 V
+  against 0.201 V, the tail 12 % short). The servo loop keeps 81-86 deg.
+  Severity: margin. Fix: tie MA1/MA2's well to ST. As built: wells at ST.
+  Result (operating points at ff/85/1.98, tt/85/1.62 and ff/27/1.8):
+  MAT's V_SD 0.21, 0.20 and 0.18 V against V_DSAT 0.20, 0.18 and 0.17 V.
+  Status: closed.
+
+What held in the round's own runs: the servo loop's margin (81.3-85.7
+deg, 0.50-0.65 MHz), start-up (-0.87 % at ss_cold code 32, -0.09 % at tt,
+NGP settled by 3 us), supply rejection (25.3/23.7/25.9 dB at
+tt/ss_cold/ff_hot), 1 MHz ripple (-0.105/+0.088 % at ss/85/1.62/63), the
+resistor-against-MOS corners (53.5-75.7 deg over 28 points), and the
+servo's current (8.8-16.6 uA). Not checked by the round: power-down (NGP,
+ST and SA float with IB at zero, so the power-down step needs a clamp),
+the sf and fs corners (pending, ldo_pm_sf), a 100 us ramp, supply and load
+steps, and layout gradients.

@@ -478,3 +478,16 @@ convergence over many seeds. A variant with MRD at MP3's density (DR within
 3 mV of D1) gave 46.0 deg at ss/27/1.62/63, and one with the replica split
 into two halves around DR gave 52.0 deg at ff/85/1.98/0, so the lean above
 is kept.
+
+As built after the review
+-------------------------
+
+The review (design review R33-R37) found that the servo's own mismatch
+spread R_Z1 by 5.4 % and took 4 of 30 dies under 45 deg at ss/85/1.62/63,
+that R_Z1 is a fixed 1.1-1.14 times RZR wherever the servo acts (so the
+lean described above does not happen and ss sat at 13 kOhm), that the
+servo runs out of range at 1.62 V, and that MAT sat at the edge of
+saturation. The schematic therefore has MZ and MRP at 24/1 in three
+fingers, MZN and MRN at 3/2, MSX and MSY at 20/2, MAL1/2 at 8/8, MRD at 8/2,
+RZR at 0.69/19, and MA1/MA2's well at ST. Its figures are in the design
+notes (Regulator).

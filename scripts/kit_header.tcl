@@ -7,7 +7,8 @@
 # The crossings of benches/crossings/tupclk_crossings.toml are here too, for
 # block decks: ss_cold_lv (the same as ss_cold, named as the crossings
 # name it), ff_hot_lv (ff, 85 C, 1.62 V), ss_rlow (ss process, resistors
-# and caps low), ff_rhigh (ff process, resistors and caps high).
+# and caps low), ff_rhigh (ff process, resistors and caps high), and the
+# skewed fs_cold_lv and sf_cold_lv (-40 C, 1.62 V, passives typical).
 set corners {
     tt         {tt 1.8 27 typical typical nom nom}
     ss_cold    {ss 1.62 -40 high high high high}
@@ -16,10 +17,12 @@ set corners {
     ff_hot_lv  {ff 1.62 85 low low low low}
     ss_rlow    {ss 1.62 -40 low low low low}
     ff_rhigh   {ff 1.98 85 high high high high}
+    fs_cold_lv {fs 1.62 -40 typical typical nom nom}
+    sf_cold_lv {sf 1.62 -40 typical typical nom nom}
 }
 lassign $argv name temp vdd
 if {![dict exists $corners $name]} {
-    puts stderr "usage: kit_header.tcl tt|ss_cold|ff_hot|ss_cold_lv|ff_hot_lv|ss_rlow|ff_rhigh \[TEMP\] \[VDD\]"
+    puts stderr "usage: kit_header.tcl tt|ss_cold|ff_hot|ss_cold_lv|ff_hot_lv|ss_rlow|ff_rhigh|fs_cold_lv|sf_cold_lv \[TEMP\] \[VDD\]"
     exit 2
 }
 lassign [dict get $corners $name] process v t res cap rnom cnom

@@ -121,7 +121,7 @@ C {lab_pin.sym} 820 670 0 1 {name=l48 lab=G}
 C {lab_pin.sym} 780 700 0 0 {name=l49 lab=IB}
 C {lab_pin.sym} 820 730 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 820 700 0 1 {name=l51 lab=VSS}
-T {MZN, MZ: Cc1's nulling resistor, 9-12.5 kOhm.
+T {MZN, MZ: Cc1's nulling resistor, 7.4-12.3 kOhm.
 MZN (gate VDD) carries it at cold and low
 supply, where D1 leaves MZ no gate drive.
 MZ's gate NGP comes from the servo below.
@@ -194,7 +194,7 @@ C {lab_pin.sym} 2740 -230 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 2700 -200 0 0 {name=l91 lab=VREF}
 C {lab_pin.sym} 2740 -170 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 2740 -200 0 1 {name=l93 lab=VSS}
-T {MRD: DR, a copy of D1 at 0.85 x
+T {MRD: DR, a copy of D1 at 0.8 x
 MP3's current density, 25-45 mV
 above D1, so the replica's channel
 spans D1} 1000 990 0 0 0.2 0.2 {}

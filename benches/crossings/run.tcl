@@ -15,7 +15,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set cfg benches/crossings/tupclk_crossings.toml
-set corners {ss_cold_lv ff_hot_lv ss_rlow ff_rhigh}
+set corners {ss_cold_lv ff_hot_lv ss_rlow ff_rhigh fs_cold_lv sf_cold_lv}
 set decks {refstart ldo_ac rep_ac clk}
 set blocks {core_cross outmux_d2s outmux_ron}
 file mkdir build/crossings

@@ -25,14 +25,14 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 | error after trim (trim) | +-1 % | +0.29 % (code 17) | trim, ff_hot | extracted |
 | trim step (trim_step) | 0.5-0.8 % | 0.598-0.690 % | tstep, all | extracted |
 | drift after trim (drift) | +-5 % | -1.72 % (85 C, 1.62 V) | trim, ff_hot | extracted |
-| drift, 20 samples (drift_mc, stretch) | +-3 % | -2.25 % | trim, tt | extracted |
-| start-up from 5 us (startup) | +-2 % | -0.87 % | startup, ss_cold | extracted |
+| drift, 20 samples (drift_mc, stretch) | +-3 % | -2.15 % | trim, tt | extracted |
+| start-up from 5 us (startup) | +-2 % | -0.88 % | startup, ss_cold | extracted |
 | duty (duty) | 45-55 % | 50.38 % | clk, ff_hot | extracted |
-| supply current (idd) | <= 0.8 mA | 0.355 mA | clk, tt | extracted |
-| LDO phase margin (pm_ldo) | >= 45 deg | 60.9 deg | ldo_ac, ff_hot | extracted load |
+| supply current (idd) | <= 0.8 mA | 0.366 mA | clk, tt | extracted |
+| LDO phase margin (pm_ldo) | >= 45 deg | 60.1 deg; 55.9 deg over every crossing of supply, temperature and code (pm_ldo_range) | ldo_ac, ff_hot | extracted load |
 | counter code (count16) | +-1 count | +0.20 | cnt, ss_cold | extracted |
-| 1 MHz supply ripple (ripple) | +-0.5 % | -0.19/+0.19 % | ripple, ss_cold | extracted |
-| LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 23.0 dB | ldo_psrr, ss_cold | extracted load |
+| 1 MHz supply ripple (ripple) | +-0.5 % | -0.18/+0.23 % | ripple, ss_cold | extracted |
+| LDO rejection at 1 MHz (psrr, stretch) | >= 20 dB | 23.6 dB | ldo_psrr, ss_cold | extracted load |
 
 "Extracted" means the drawn core (compensation cell, replica, ring) as its
 extraction, with the reference, LDO, converter and test mux as schematics
@@ -57,14 +57,20 @@ self-checking bench and reset test and goes through the kit's stock
 OpenROAD flow with positive slack and no violation, and four planted
 faults (two in circuits, one in the layout, one in the logic) are each
 caught. The LDO's error amplifier has two stages of its own, Miller
-compensation by a triode-MOS pair and cap_mim_m3_1, and a filtered VBG, so
-it rejects a 1 MHz supply ripple by 23-25 dB and the clock moves by at most
-0.19 % under 20 mV pp of it (ldo_psrr and ripple at every corner, CI's
-run of commit 034515c, extracted core). The datasheet is doc/datasheet.md. Open
+compensation by a triode-MOS pair and cap_mim_m3_1 (the pair's pfet gated by
+a replica servo, so its resistance and the loop's margin hold at every
+crossing of supply, temperature and trim code: pm_ldo_range, 55.9 deg
+worst), and a filtered VBG, so
+it rejects a 1 MHz supply ripple by 23.6-25.9 dB and the clock moves by at most
+0.23 % under 20 mV pp of it (ldo_psrr and ripple at every corner, CI's
+run of commit 36103ac, extracted core). The datasheet is doc/datasheet.md. Open
 (signoff/pending): the project's score row at ff_hot and its tail-ratio
 row (itail), both out of reach on three recorded attempts, sigma(f)
-before trim against its 2 % aim, and CI's time (34.6 minutes on 8 cores,
-107.9 on 2, against 20 and 90). This is not a signed-off release.
+before trim against its 2 % aim, the ripple aim at ss_cold, the LDO's
+margin at the kit's skewed sf process at -40 C (29.8-38.6 deg, no row
+runs it), and CI's time (34.6 minutes on 8 cores for commit 034515c, 54.7
+for commit 36103ac on a slower machine, 107.9 on 2 cores, against 20 and
+90). This is not a signed-off release.
 
 ![The drawn core](doc/layout.png)
 
@@ -78,7 +84,7 @@ right.
 ## Results
 
 Figures of the whole sign-off run by `.ci/run` on a clean clone of commit
-034515c on 2026-12-26 (`signoff run signoff/tupclk_core.toml` and
+36103ac on 2026-12-26 (`signoff run signoff/tupclk_core.toml` and
 `signoff run signoff/tupclk.toml`), worst over the corners tt (27 C,
 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and caps high) and ff_hot
 (ff, 85 C, 1.98 V, resistors and caps low) unless a corner is named. The
@@ -96,34 +102,35 @@ was drawn are kept in doc/design-notes.md (Regulator; The drawn core).
 | f_typ | 47.5-52.5 MHz at tt | 49.43 MHz (clk, tt) | extracted | met |
 | f_run | 35-65 MHz | 44.26 (ss_cold) to 53.80 MHz (ff_hot) (clk, code 32) | extracted | met |
 | duty | 45-55% | 50.15-50.38% (clk, ff_hot worst) | extracted | met |
-| idd | <= 0.8 mA at tt | 0.355 mA (clk, tt) | extracted | met |
+| idd | <= 0.8 mA at tt | 0.366 mA (clk, tt) | extracted | met |
 | trim | +-1% | +0.12% (tt, code 34), -0.07% (ss_cold, code 49), +0.29% (ff_hot, code 17) (trim) | extracted | met |
 | trim_step | 0.5-0.8% | 0.598-0.690%, every step positive (tstep, all 63 steps at each corner) | extracted | met |
 | trim_up | >= 3% | 9.04% (ss_cold) to 33.5% (ff_hot) (tstep) | extracted | met |
 | trim_down | >= 3% | 10.15% (ff_hot) to 27.4% (ss_cold) (tstep) | extracted | met |
 | drift | +-5% | -1.57/+0.26% (tt), -1.27/+0.06% (ss_cold), -1.72/+0.37% (ff_hot), worst at 85 C, 1.62 V (trim) | extracted | met (aim +-2% met) |
-| drift_mc (stretch) | +-3%, 20 samples at tt | -2.25/+1.96% (trim, tt samples; codes 21-52) | extracted | met |
-| pm_ldo | >= 45 deg | 60.9 deg worst (ldo_ac, ff_hot), Tian probe, the IP's own load | extracted load | met |
-| pm_rep | >= 45 deg | 84.4 deg worst (rep_ac, tt) | extracted | met |
-| psrr (stretch) | >= 20 dB at 1 MHz | 23.0 dB (ss_cold), 24.7 dB (tt), 25.5 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | met |
-| startup | +-2% from 5 us | -0.87% worst (startup, ss_cold; 10 us at 200 ps) | extracted | met |
-| ref_start | 0.98-1.02 | 0.99998-1.0002 (refstart) | schematic | met |
+| drift_mc (stretch) | +-3%, 20 samples at tt | -2.15/+1.60% (trim, tt samples; codes 27-47) | extracted | met |
+| pm_ldo | >= 45 deg | 67.1 (tt), 65.2 (ss_cold), 60.1 deg (ff_hot) (ldo_ac, code 32, at the corner's own temperature and supply), Tian probe, the IP's own load | extracted load | met |
+| pm_rep | >= 45 deg | 84.3 deg worst (rep_ac, tt) | extracted | met |
+| psrr (stretch) | >= 20 dB at 1 MHz | 23.6 dB (ss_cold), 25.4 dB (tt), 25.9 dB (ff_hot) (ldo_psrr, the IP's own load) | extracted load | met |
+| startup | +-2% from 5 us | -0.88% worst (startup, ss_cold; 10 us at 200 ps) | extracted | met |
+| ref_start | 0.98-1.02 | 0.99996-1.0000 (refstart) | schematic | met |
 | observe | +-2 mV | -0.122 mV worst (tmode, ss_cold) | extracted | met |
 | force | +-1% | -0.217% worst (tmode, ss_cold) | extracted | met |
 | count16 | +-1 count | -0.08 (tt), +0.20 (ss_cold), -0.06 (ff_hot) (cnt, Verilator in d_cosim) | extracted | met |
-| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.115..+0.029% (tt), -0.005..+0.075% (ss_cold), -0.120..+0.050% (ff_hot) (model) | model against extracted | met |
-| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.737..+0.263 (tt), -0.812..+0.666 (ss_cold), -0.758..+0.408 (ff_hot) (model) | model, RTL | met |
+| model | +-1% | model minus transistors at -40/0/27/50/85 C, trimmed code: -0.111..+0.030% (tt), -0.012..+0.075% (ss_cold), -0.119..+0.051% (ff_hot) (model) | model against extracted | met |
+| long_gate | +-1 count | counter code on the 1024-cycle gate, the model's clock, minus f x 1024 / 10 MHz: -0.746..+0.285 (tt), -0.496..+0.532 (ss_cold), -0.754..+0.410 (ff_hot) (model) | model, RTL | met |
 | logic_bench | 0 failures | 0 (logic: tb/tupclk_counter_tb.sv around the model, tb/tupclk_counter_reset_tb.sv, Icarus) | RTL | met |
 | flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | met |
 | flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | met |
 | duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.88-50.40% (trim) | extracted | met |
-| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 56.4 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
-| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 84.0 deg worst (rep_ac, tt, code 0) | extracted | met |
-| startup_ends (project) | +-2% at codes 0, 63 | -0.85% worst (startup, ss_cold, code 63) | extracted | met |
+| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 55.9 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
+| pm_ldo_range (project) | >= 45 deg at -40/27/85 C x 1.62/1.8/1.98 V x codes 0/32/63, each corner's process | 61.4 (tt process), 57.6 (ss_cold's), 55.9 deg (ff_hot's, 85 C, 1.98 V, code 0) (ldo_ac) | extracted load | met |
+| pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 83.9 deg worst (rep_ac, ss_cold, code 0) | extracted | met |
+| startup_ends (project) | +-2% at codes 0, 63 | -0.87% worst (startup, ss_cold, code 63) | extracted | met |
 | vref_t (project) | +-3 mV | -0.62/+0.45 (tt), -0.16/+0.09 (ss_cold), -0.74/+0.60 mV (ff_hot) (vref_t) | extracted load | met |
 | score (project) | +-0.04 mV/K | -0.005/-0.039 (tt), +0.019/-0.026 (ss_cold), -0.010/-0.046 (ff_hot) (score, cold/hot span) | extracted | missed at ff_hot; out of reach on three recorded attempts (doc/attempts/) |
 | itail (project) | +-0.3% | -1.90/+0.90% (tt), -3.34/+1.51% (ss_cold), -1.15/+0.67% (ff_hot) (itail, code 32) | extracted | missed; out of reach on three recorded attempts (doc/attempts/) |
-| ripple (project) | +-0.5% (aim +-0.2%) | -0.08/+0.10% (tt, code 34), -0.19/+0.19% (ss_cold, code 49), -0.06/+0.08% (ff_hot, code 17) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | met (aim met) |
+| ripple (project) | +-0.5% (aim +-0.2%) | -0.09/+0.11% (tt, code 34), -0.18/+0.23% (ss_cold, code 49), -0.06/+0.08% (ff_hot, code 17) (ripple, trimmed code, 1 MHz, 20 mV pp) | extracted | met (aim missed at ss_cold by one period's scatter; signoff/pending) |
 
 Planted faults (signoff's faults check: each, patched into a copy, must
 fail its row; all four fail them): tests/faults/ldo_nulling_open.patch (the
@@ -244,3 +251,13 @@ which is before the two-stage LDO and with the start-up bench at 8 us,
 with the same verdicts. Both miss the plan's budget of 20 minutes on
 8 cores and 90 on 2 (signoff/pending, ci_time). The levers tried and
 their measured figures are in doc/design-notes.md (CI).
+
+The clean-clone `.ci/run` of commit 36103ac (the servo on the LDO's
+nulling pair and the pm_ldo_range row, whose 81 more ldo_ac runs cost 12.2
+CPU minutes) took 54.7 minutes on a later 8-core machine with nothing else
+running, with 394 CPU minutes of ngspice. That machine ran every
+unchanged bench 1.5-1.9 times as long as the table above (startup 65.5,
+cnt 41.7, vref_t 23.1, tmode 15.5, itail 13.0, clk 4.8 CPU minutes; the
+command benches trim, tstep, ripple, model and score 211.9 together), and
+there the clk deck at tt took 75 s with the servo and 86 s without it, run
+side by side, so the longer run is the machine's and not the regulator's.

@@ -30,7 +30,7 @@ Features:
 - 50 MHz after trim, within +-1 % at 27 C, 1.8 V at every process corner.
 - Drift after trim within -1.8/+0.5 % over supply and temperature (trim
   bench and datasheet sweep, extracted, every corner).
-- One supply, 1.62-1.98 V; 0.36 mA at tt.
+- One supply, 1.62-1.98 V; 0.37 mA at tt.
 - 6-bit trim by pins, 0.6-0.7 % a code, at least 9 % of range beyond the
   process corners.
 - Start-up without a kick: within 0.1 % of final from 5 us after a 1 us
@@ -52,7 +52,7 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 | block | what it does |
 |---|---|
 | bmref | beta-multiplier reference with start-up: VBG 0.78 V and the bias currents |
-| ldo | error amplifier of two stages (differential pair, common-source stage) driving a pfet_01v8_lvt pass device, Miller-compensated by cap_mim_m3_1 with a triode-MOS nulling pair; VBG low-passed (0.75 MOhm, 0.5 pF) with a start-up switch: V_ref 1.30 V for the core |
+| ldo | error amplifier of two stages (differential pair, common-source stage) driving a pfet_01v8_lvt pass device, Miller-compensated by cap_mim_m3_1 with a triode-MOS nulling pair whose pfet gate a replica servo sets, so the pair holds 7.4-12.3 kOhm over supply and temperature; VBG low-passed (0.75 MOhm, 0.5 pF) with a start-up switch: V_ref 1.30 V for the core |
 | comp | the compensation cell: M218 against R201, 6-bit trim (geometric ladder), decoders from VDD |
 | tmux | test multiplexer: break-before-make, at least 50 ns make delay, lvt transmission gates |
 | replica | replica bias: sets the ring's V_BP so that its high level equals VSEL, and V_CTRL |
@@ -94,7 +94,7 @@ The core (comp, replica, ring) is drawn in Magic (374 x 244 um):
 
 ## Electrical characteristics
 
-Figures of CI's sign-off run of commit 034515c (`.ci/run` on a clean
+Figures of CI's sign-off run of commit 36103ac (`.ci/run` on a clean
 clone, `signoff run signoff/tupclk.toml`), min and max over the three
 corners unless a corner is named; the run column names the bench and the
 netlist (ext.: extracted core; sch.: schematic; model; RTL; routed). Each
@@ -112,27 +112,28 @@ and have not been run again since.
 | trim reach below 50 MHz | code 0, 27 C, 1.8 V | 10.15 (ff_hot) | 19.92 | 27.43 (ss_cold) | % | >= 3 | tstep, ext. |
 | drift after trim | -40/27/85 C x 1.62/1.8/1.98 V, from the trimmed 27 C, 1.8 V frequency | -1.72 (ff_hot) | -1.57/+0.26 | +0.37 (ff_hot) | % | +-5 | trim, ext. |
 | drift after trim, six temperatures | -40, -15, 10, 27, 55, 85 C x 1.62/1.8/1.98 V, one-stage LDO | -1.63 (ff process) | -1.55/+0.45 | +0.45 (tt) | % | - | datasheet sweep (doc/ds_drift.txt), ext. |
-| drift after trim, mismatch | 20 samples at tt, each trimmed (codes 21-52) | -2.25 | | +1.96 | % | +-3 (stretch) | trim, ext., mismatch |
-| frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 5.5 (mean 49.02 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
+| drift after trim, mismatch | 20 samples at tt, each trimmed (codes 27-47) | -2.15 | | +1.60 | % | +-3 (stretch) | trim, ext., mismatch |
+| frequency spread before trim | 20 mismatch samples at tt, code 32: sigma | | 3.2 (mean 49.05 MHz) | | % | aim 2 (missed) | trim, ext., mismatch |
 | supply sensitivity | 27 C, 1.62-1.98 V, trimmed code, one-stage LDO | +0.31 (ff process) | +0.33 | +0.40 (ss process) | %/V | - | datasheet sweep (doc/ds_supply.txt), ext. |
-| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 6.7 (ff_hot) | 9.3 | 19.0 (ss_cold) | %/V | - | ripple, ext. |
-| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | -0.19 (ss_cold) | -0.08/+0.10 | +0.19 (ss_cold) | % | +-0.5 (aim +-0.2) | ripple, ext. |
+| supply sensitivity, 1 MHz ripple | the ripple row's runs: half the period deviation's peak to peak over the sine's 10 mV amplitude | 6.9 (ff_hot) | 9.8 | 20.7 (ss_cold) | %/V | - | ripple, ext. |
+| supply ripple, 1 MHz | 20 mV pp sine on VDD behind 0.5 Ohm, trimmed code, the corner's T and VDD, every period against the settled frequency | -0.18 (ss_cold) | -0.09/+0.11 | +0.23 (ss_cold) | % | +-0.5 (aim +-0.2) | ripple, ext. |
 | duty cycle | code 32, every settled period at VDD/2 | 50.15 | 50.15-50.17 | 50.38 (ff_hot) | % | 45-55 | clk, ext. |
 | duty cycle, trimmed | trimmed code, the nine drift points | 49.88 (ss_cold) | 49.98-50.32 | 50.40 (ff_hot) | % | 45-55 | trim, ext. |
-| supply current | tt, code 32, test mode off, 50 fF on CLK_OUT | | 0.355 | | mA | <= 0.8 | clk, ext. |
+| supply current | tt, code 32, test mode off, 50 fF on CLK_OUT | | 0.366 | | mA | <= 0.8 | clk, ext. |
 | V_ref | 27 C, the corner's process and supply | 1.2782 (ff_hot) | 1.2992 | 1.3199 (ss_cold) | V | - | vref_t, sch. LDO, ext. load |
 | V_ref over temperature | -40 and 85 C against 27 C | -0.74 (ff_hot) | -0.62/+0.45 | +0.60 (ff_hot) | mV | +-3 | vref_t, sch. LDO, ext. load |
-| supply rejection | VDD to V_ref at 1 MHz, the IP's own load | 23.0 (ss_cold) | 24.7 | 25.5 (ff_hot) | dB | 20 (stretch) | ldo_psrr, sch. LDO, ext. load |
-| LDO phase margin | the IP's own load, codes 0, 32, 63 | 56.4 (ff_hot, code 0) | 60.9-64.1 | 75.0 (ss_cold, code 63) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
-| replica loop phase margin | codes 0, 32, 63 | 84.0 (tt, code 0) | 84.0-84.6 | 84.9 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |
-| start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | -0.87 (ss_cold, code 32) | -0.098..+0.024 | +0.093 (ss_cold, code 63) | % | +-2 | startup, ext. |
+| supply rejection | VDD to V_ref at 1 MHz, the IP's own load | 23.6 (ss_cold) | 25.4 | 25.9 (ff_hot) | dB | 20 (stretch) | ldo_psrr, sch. LDO, ext. load |
+| LDO phase margin | the IP's own load, codes 0, 32, 63, at the corner's T and VDD | 55.9 (ff_hot, code 0) | 66.1-68.2 | 71.6 (ss_cold, code 63) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
+| LDO phase margin, every crossing | -40/27/85 C x 1.62/1.8/1.98 V x codes 0, 32, 63 at each corner's process and passives | 55.9 (ff process, 85 C, 1.98 V, code 0) | 61.4-72.9 | 75.7 (ss process) | deg | >= 45 | ldo_ac, sch. LDO, ext. load |
+| replica loop phase margin | codes 0, 32, 63 | 83.9 (ss_cold, code 0) | 83.9-84.6 | 84.9 (ss_cold, code 63) | deg | >= 45 | rep_ac, ext. |
+| start-up | 1 us supply ramp from 0 V, every period from 5 us against final, codes 0, 32, 63 | -0.88 (ss_cold, code 32) | -0.101..+0.023 | +0.111 (ss_cold, code 63) | % | +-2 | startup, ext. |
 | start-up, first edge and 2 % | tt, code 32, 1 us ramp, one-stage LDO | | 0.81 and 1.82 | | us | - | datasheet sweep (doc/ds_startup.txt), ext. |
-| reference start, slow ramp | 100 us against 1 us ramp, same time after full supply | 0.99998 | 1.0000 | 1.0002 (ss_cold) | ratio | 0.98-1.02 | refstart, sch. |
+| reference start, slow ramp | 100 us against 1 us ramp, same time after full supply | 0.99996 (ss_cold) | 1.0000 | 1.0000 | ratio | 0.98-1.02 | refstart, sch. |
 | observe error | ATEST minus V_ref (mode 01), minus V_COMP (mode 10), tester load | -0.122 (ss_cold) | -0.040/-0.020 | -0.017 (ff_hot) | mV | +-2 | tmode, ext. |
 | force error | frequency in mode 11 with ATEST at the observed V_COMP, against mode 00 | -0.217 (ss_cold) | -0.056 | -0.037 (ff_hot) | % | +-1 | tmode, ext. |
 | counter, 16-cycle gate | code minus the measured f x 16 / 10 MHz (Verilator in d_cosim) | -0.08 (tt) | -0.08 | +0.20 (ss_cold) | count | +-1 | cnt, ext. + RTL |
-| counter, 1024-cycle gate | code minus f x 1024 / 10 MHz, the model's clock | -0.81 (ss_cold) | -0.74..+0.26 | +0.67 (ss_cold) | count | +-1 | model, model + RTL |
-| model against transistors | -40/0/27/50/85 C, trimmed code, the corner's supply | -0.12 (ff_hot) | -0.12..+0.03 | +0.07 (ss_cold) | % | +-1 | model, model vs. ext. |
+| counter, 1024-cycle gate | code minus f x 1024 / 10 MHz, the model's clock | -0.75 (ff_hot) | -0.75..+0.29 | +0.53 (ss_cold) | count | +-1 | model, model + RTL |
+| model against transistors | -40/0/27/50/85 C, trimmed code, the corner's supply | -0.12 (ff_hot) | -0.11..+0.03 | +0.07 (ss_cold) | % | +-1 | model, model vs. ext. |
 | period jitter | tt, 27 C, 1.8 V, code 34, 1 kHz-20 GHz, one-stage LDO | | 26.5 (estimate) | | ps rms | - | make jitter, .noise, ext. |
 
 The core alone (signoff/tupclk_core.toml, kind analog, its extraction):
@@ -195,7 +196,9 @@ sets it (0.9-2.0 mV pp on V_ref, -0.12/+0.11 % at 0.5 MHz), and above
 2 MHz the regulator's loop gain is spent while the VBG filter and the
 ring's supply rejection take over. As a sensitivity that is 6.5-20 %/V,
 20-61 times the static 0.33 %/V (`make ripple-sweep`, doc/ds_ripple.txt;
-two-stage regulator, extracted core). Before the two-stage regulator the
+two-stage regulator before its nulling servo, extracted core; not run
+again since: at 1 MHz the ripple bench moved from -0.08/+0.10 % to
+-0.09/+0.11 % at tt with the servo). Before the two-stage regulator the
 same sweep peaked at -0.64/+0.64 % at 1 MHz.
 
 ## Period jitter (estimate)

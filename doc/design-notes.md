@@ -251,6 +251,73 @@ before a row may be called out of reach.
 - **The filter against the start-up row.** With res_xhigh_po L=160 V_ref
   was 12.4 mV low at 5 us at ss_cold, with L=100 1.8 mV but psrr only
   20.3 dB at ss_cold (deck copies). L=130 is the compromise.
+- **Phase margin lost at 1.62 V (row pm_ldo_range).** With CC1's pair
+  gated from the rails the margin fell to 21.5 deg at ss, 85 C, 1.62 V,
+  code 63, and 13 of the 81 crossings of -40/27/85 C, 1.62/1.8/1.98 V and
+  codes 0/32/63 were under 45 deg (28.9-71.4 deg at tt, 21.5-75.4 at ss,
+  38.9-67.6 at ff; ldo_ac). At the kit's fs process, -40 C, 1.62 V it read
+  -9.2 deg, and a 20 mV supply step left V_ref ringing at 21 MHz with each
+  cycle 0.7-0.97 of the one before (deck copy). Cause: above the nulling
+  zero the loop gain is about gm1 R_Z1 gm3 / (2 pi C_C2) times 3/5. gm1 and
+  gm3 come from the constant-gm reference and hardly move, but MZ's V_SG is
+  D1, which follows VDD, and both devices lose mobility when hot, so R_Z1
+  spread over 7.8-17.3 kOhm and the crossing moved from 10 to 15-17 MHz,
+  into the pass gate's and output's poles. The locked corners pair 1.62 V
+  only with ss at -40 C, where the margin held, and the crossings run had
+  not been repeated after the two-stage amplifier went in. Fix: MZ's gate is
+  driven by a servo (below), and pm_ldo_range runs every crossing in CI.
+- **The servo on CC1's nulling pair.** A fixed resistor in place of the pair
+  (54 deck-copy points) shows the loop's window: 10 and 11 kOhm hold 54 deg
+  everywhere, 8 and 12 kOhm each miss somewhere. The pair stays
+  complementary because neither device can cover the range alone: at
+  -40 C and 1.62 V D1 (0.73-0.86 V) leaves MZ no gate drive, and at 85 C and
+  1.98 V MZN's V_GS is 0.04 V over its threshold. MZN keeps its gate at VDD.
+  MRD copies D1 (DR, 25-45 mV above it), a replica MRN/MRP carries MSX's
+  3.4 uA down from DR, and the pfet-input amplifier MA1/MA2 moves NGP, the
+  gate of MZ and MRP, until the replica drops as much as RZR. Where the
+  servo acts R_Z1 is a fixed multiple of RZR (about 1.1), so it follows
+  RZR's corner; where MZN alone is stronger (cold, low supply) NGP rises
+  and MZ is off. R_Z1 over the 15 points of the plan's table: 7.4-12.3
+  kOhm (7.8-17.3 before).
+  At ss and 1.62 V the servo is near the end of its range (NGP 0.16-0.25 V)
+  and leaves R_Z1 5-8 % above its target. The servo draws about 12 uA.
+  Figures, schematic regulator, extracted load, `signoff sim` unless named:
+
+  | figure | before | after |
+  |---|---|---|
+  | pm_ldo (tt/ss_cold/ff_hot, code 32) | 62.7/68.5/60.9 deg | 67.1/65.2/60.1 deg |
+  | pm_ldo_ends, worst | 56.4 deg (ff_hot, code 0) | 55.9 deg (ff_hot, code 0) |
+  | pm_ldo_range, worst (tt/ss/ff process) | 28.9/21.5/38.9 deg | 61.4/57.6/55.9 deg |
+  | psrr at 1 MHz (tt/ss_cold/ff_hot) | 24.7/23.0/25.5 dB | 25.4/23.6/25.9 dB |
+  | startup at ss_cold, codes 0/32/63 | -0.82/-0.87/-0.85 % | -0.82/-0.88/-0.87 % |
+  | 30 mismatch seeds, worst (deck copies) | not run | 48.4 (ss/85/1.62/63), 51.3 (ss/27/1.62/63), 50.1 deg (ff/85/1.98/0) |
+  | kit's fs process, 81 points (deck copies) | -9.2 deg worst | 53.3 deg worst |
+
+  A 20 mV supply step on the running IP (deck copy with the plan's
+  prototype s6b, schematic regulator, extracted core, code 32 unless named)
+  gives one overshoot and no ringing at tt/85/1.62, ss/85/1.62 (code 63) and
+  fs/-40/1.62, where the rail-gated pair rang with each cycle 0.3-0.4,
+  0.5-0.7 and 0.7-0.97 of the one before.
+- **Attempts on the way to the servo (deck copies of ldo_ac).** An nfet
+  alone with its gate at VDD (1.5/1 and 3/1, body at VSS or at its source)
+  gave 39.4 deg hot and 43.7 deg cold at 1.5/1, because its overdrive (MP3's
+  V_SG minus its own threshold) is 0.04-0.2 V and moves with process.
+  The first servo (RZR 0.69/30, 4/2 mirror) had a loop gain near 15 and left
+  10 % of error in R_Z1; an 8 um long input pair and mirror (loop gain
+  about 40) fixed that. With MRD at MP3's current density (DR within 3 mV of
+  D1) the replica's nfet saw up to 45 mV more V_GS than MZN and
+  ss/27/1.62/63 fell to 46.0 deg; a replica split into two halves around DR gave 52.0 deg at
+  ff/85/1.98/0 against 53.9 single-sided, so the single replica stays with
+  MRD at 0.8 times MP3's density. The review's mismatch runs (design review
+  R33) then set the pairs' and sinks' sizes.
+- **The sf process at -40 C is left open.** There MZ's lvt pfet threshold
+  reads 0.93 V and MZN's lvt nfet threshold 0.63 V (0.75 and 0.68 V at tt),
+  so MZN alone reads 4.7 kOhm and the margin is 29.8-38.6 deg (34.8 deg
+  worst with the rail-gated pair). Two fixes were prototyped and not built:
+  a second servo amplifier (nfet pair) on MZN's gate starves at ss/-40/1.62
+  and leaves that gate 0.1 V under VDD (R_Z1 15.4 kOhm there), and a diode
+  bias of MZN's gate (one V_GS above DR) costs ss/27/1.62/63 its margin
+  (44.4 deg). No row runs sf (pending, ldo_pm_sf).
 
 ## Core (xschem/tupclk_comp.sch, tupclk_dcell.sch, tupclk_replica.sch)
 
@@ -525,6 +592,24 @@ R19 margin that also drives the itail miss; the ring runs and the block
 rows hold there. The crossings' kit header lacked ss_cold_lv for the block
 decks (three FAILED lines on the first run); scripts/kit_header.tcl now
 names it.
+
+The regulator's crossings were run again with the nulling servo (`signoff
+sim` of the crossings configuration, one bench and corner at a time), now
+with the drawn core as its extraction, since every whole-IP deck
+instantiates tupclk_core and the configuration's old list of the core's
+leaves no longer served ldo_ac. Two skewed corners were added at the cold
+end, fs_cold_lv and sf_cold_lv (-40 C, 1.62 V, passives typical). The table
+above is from the earlier run of the one-stage regulator, before the core
+was drawn.
+
+| bench | ss_cold_lv | ff_hot_lv | ss_rlow | ff_rhigh | fs_cold_lv | sf_cold_lv |
+|---|---|---|---|---|---|---|
+| ldo_ac PM, code 32 (deg) | 65.2 | 64.5 | 58.2 | 68.7 | 58.5 | 31.8 |
+| the same before the servo (deck copies) | 68.5 | 45.2 | not run | not run | 4.5 | 38.0 |
+| refstart ratio, V_ref | 1.0000, 1.3200 V | 1.0000, 1.2761 V | 1.0000, 1.3336 V | 1.0000, 1.2632 V | 0.9998, 1.3428 V | 1.0002, 1.2539 V |
+
+sf_cold_lv misses 45 deg (pending, ldo_pm_sf; Regulator). The other
+benches of `make crossings` were not run again.
 
 ## The drawn core (layout/)
 
@@ -932,7 +1017,13 @@ says nothing about this case. The row was missed at tt and ss_cold and
 waited for more LDO rejection at 1 MHz. With the two-stage regulator
 (Regulator, attempt 3) CI's run of commit 034515c gives -0.08/+0.10 %
 (tt, code 34), -0.19/+0.19 % (ss_cold, code 49) and -0.06/+0.08 % (ff_hot,
-code 17), inside the +-0.2 % aim.
+code 17), inside the +-0.2 % aim. With the nulling servo (commit 36103ac)
+they are -0.09/+0.11, -0.18/+0.23 and -0.06/+0.08 %. At ss_cold a fit of
+a 1 MHz sine and a trend to every period gives 0.117 % with and without
+the servo and leaves 0.037 % rms of period-to-period scatter in both
+(`signoff sim` of ripple at ss_cold on both netlists); the +0.23 % is one
+period of that scatter on the sine's crest, so the aim is missed there by
+the scatter (pending, ripple_aim).
 
 The sweep over the ripple's frequency (`make ripple-sweep`, tt, code 34,
 two sessions, 15.6 minutes and 30.8 CPU minutes), with the one-stage
