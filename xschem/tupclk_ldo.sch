@@ -210,7 +210,6 @@ C {lab_pin.sym} 1460 1070 0 1 {name=ls5 lab=DR}
 C {lab_pin.sym} 1420 1100 0 0 {name=ls6 lab=VDD}
 C {lab_pin.sym} 1460 1130 0 1 {name=ls7 lab=XR}
 C {lab_pin.sym} 1460 1100 0 1 {name=ls8 lab=VSS}
-T {} 1640 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1100 0 0 {name=MRP L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 1070 0 1 {name=ls9 lab=DR}
 C {lab_pin.sym} 1740 1100 0 0 {name=ls10 lab=NGP}
@@ -231,7 +230,6 @@ C {lab_pin.sym} 2420 1070 0 1 {name=ls16 lab=XR}
 C {lab_pin.sym} 2380 1100 0 0 {name=ls17 lab=IB}
 C {lab_pin.sym} 2420 1130 0 1 {name=ls18 lab=VSS}
 C {lab_pin.sym} 2420 1100 0 1 {name=ls19 lab=VSS}
-T {} 2600 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 1100 0 0 {name=MSY L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 1070 0 1 {name=ls20 lab=YR}
 C {lab_pin.sym} 2700 1100 0 0 {name=ls21 lab=IB}
@@ -244,7 +242,6 @@ C {lab_pin.sym} 1140 1420 0 1 {name=ls24 lab=PB}
 C {lab_pin.sym} 1100 1450 0 0 {name=ls25 lab=IB}
 C {lab_pin.sym} 1140 1480 0 1 {name=ls26 lab=VSS}
 C {lab_pin.sym} 1140 1450 0 1 {name=ls27 lab=VSS}
-T {} 1320 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1450 0 0 {name=MBP L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 1420 0 1 {name=ls28 lab=VDD}
 C {lab_pin.sym} 1420 1450 0 0 {name=ls29 lab=PB}
@@ -264,7 +261,6 @@ C {lab_pin.sym} 2100 1420 0 1 {name=ls36 lab=ST}
 C {lab_pin.sym} 2060 1450 0 0 {name=ls37 lab=XR}
 C {lab_pin.sym} 2100 1480 0 1 {name=ls38 lab=SA}
 C {lab_pin.sym} 2100 1450 0 1 {name=ls39 lab=ST}
-T {} 2280 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1450 0 0 {name=MA2 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1420 0 1 {name=ls40 lab=ST}
 C {lab_pin.sym} 2380 1450 0 0 {name=ls41 lab=YR}
@@ -277,7 +273,6 @@ C {lab_pin.sym} 1140 1770 0 1 {name=ls44 lab=SA}
 C {lab_pin.sym} 1100 1800 0 0 {name=ls45 lab=SA}
 C {lab_pin.sym} 1140 1830 0 1 {name=ls46 lab=VSS}
 C {lab_pin.sym} 1140 1800 0 1 {name=ls47 lab=VSS}
-T {} 1320 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1800 0 0 {name=MAL2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1770 0 1 {name=ls48 lab=NGP}
 C {lab_pin.sym} 1420 1800 0 0 {name=ls49 lab=SA}
