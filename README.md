@@ -123,7 +123,7 @@ was drawn are kept in doc/design-notes.md (Regulator; The drawn core).
 | flow_setup, flow_hold | slack >= 0, slow and fast, 5% derate | setup 1.862 ns (slow), hold 0.072 ns (fast) (flow: routed counter, OpenRCX, sky130hd) | routed | met |
 | flow_violations | 0 | 0 routing DRC, 0 antenna (flow) | routed | met |
 | duty_trimmed (project) | 45-55% at the trimmed code, 9 points | 49.88-50.40% (trim) | extracted | met |
-| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 55.9 deg worst (ldo_ac, ff_hot, code 0) | extracted load | met |
+| pm_ldo_ends (project) | >= 45 deg at codes 0, 63 | 55.9 deg worst (ldo_ac, ff_hot, code 0, at the corner's own temperature and supply) | extracted load | met |
 | pm_ldo_range (project) | >= 45 deg at -40/27/85 C x 1.62/1.8/1.98 V x codes 0/32/63, each corner's process | 61.4 (tt process), 57.6 (ss_cold's), 55.9 deg (ff_hot's, 85 C, 1.98 V, code 0) (ldo_ac) | extracted load | met |
 | pm_rep_ends (project) | >= 45 deg at codes 0, 63 | 83.9 deg worst (rep_ac, ss_cold, code 0) | extracted | met |
 | startup_ends (project) | +-2% at codes 0, 63 | -0.87% worst (startup, ss_cold, code 63) | extracted | met |

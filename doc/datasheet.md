@@ -52,7 +52,7 @@ VDD ─► d2s (OP/ON ─► CLK_OUT) ─► counter (SV) ─► COUNT13..0, DON
 | block | what it does |
 |---|---|
 | bmref | beta-multiplier reference with start-up: VBG 0.78 V and the bias currents |
-| ldo | error amplifier of two stages (differential pair, common-source stage) driving a pfet_01v8_lvt pass device, Miller-compensated by cap_mim_m3_1 with a triode-MOS nulling pair whose pfet gate a replica servo sets, so the pair holds 7.4-12.3 kOhm over supply and temperature; VBG low-passed (0.75 MOhm, 0.5 pF) with a start-up switch: V_ref 1.30 V for the core |
+| ldo | error amplifier of two stages (differential pair, common-source stage) driving a pfet_01v8_lvt pass device, Miller-compensated by cap_mim_m3_1 with a triode-MOS nulling pair whose pfet gate a replica servo sets, so the pair holds 7.4-12.3 kOhm over supply and temperature at the tt, ss and ff processes (operating points, code 32); VBG low-passed (0.75 MOhm, 0.5 pF) with a start-up switch: V_ref 1.30 V for the core |
 | comp | the compensation cell: M218 against R201, 6-bit trim (geometric ladder), decoders from VDD |
 | tmux | test multiplexer: break-before-make, at least 50 ns make delay, lvt transmission gates |
 | replica | replica bias: sets the ring's V_BP so that its high level equals VSEL, and V_CTRL |
