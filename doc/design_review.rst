@@ -575,7 +575,7 @@ R36 At 1.62 V the servo runs out of range
   Result: at ss/85/1.62 NGP 0.25 V and XR - YR -2 mV, at ss/27/1.62/63 NGP
   0.17 V and -3 mV (operating points), so at ss and 1.62 V the pair still
   sits 5-8 % above the servo's target; the margin there is R33's. Status:
-  closed as a stated limit (schematic note, design notes).
+  closed as a stated limit (design notes, Regulator).
 
 R37 The servo amplifier's tail sits at the edge of saturation
   Failing case (operating points, 27 crossings, s6b): MAT's V_SD is
