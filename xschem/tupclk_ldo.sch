@@ -25,7 +25,8 @@ about 0.5 V the switch opens and the rest settles through RF. MCF is kept at
 0.5 pF because VBG's own output is high impedance and a larger cap slows it.
 Worst stack, ss -40 C 1.62 V: tail 0.20 V (MNT, weak inversion), D1 0.73 V,
 G 0.82 V at code 32; MPASS V_SD 0.30 V. Servo tail MAT: V_SD 0.18-0.21 V
-against a V_DSAT of 0.17-0.20 V at 85 C.} -1200 -900 0 0 0.3 0.3 {}
+against a V_DSAT of 0.17-0.20 V at its tightest points (ff 85 C 1.98 V,
+tt 85 C 1.62 V, ff 27 C 1.8 V).} -1200 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -1100 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1100 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1100 -320 0 0 {name=p3 lab=VBG}
@@ -247,14 +248,14 @@ C {lab_pin.sym} 1460 1420 0 1 {name=ls28 lab=VDD}
 C {lab_pin.sym} 1420 1450 0 0 {name=ls29 lab=PB}
 C {lab_pin.sym} 1460 1480 0 1 {name=ls30 lab=PB}
 C {lab_pin.sym} 1460 1450 0 1 {name=ls31 lab=VDD}
-T {MAT: servo tail, 2 uA} 1640 1340 0 0 0.2 0.2 {}
+T {MAT: servo tail, 2.2-2.7 uA} 1640 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1450 0 0 {name=MAT L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 1420 0 1 {name=ls32 lab=VDD}
 C {lab_pin.sym} 1740 1450 0 0 {name=ls33 lab=PB}
 C {lab_pin.sym} 1780 1480 0 1 {name=ls34 lab=ST}
 C {lab_pin.sym} 1780 1450 0 1 {name=ls35 lab=VDD}
 T {MA1, MA2: pfet pair so NGP
-reaches 0.15 V; 20/8 for offset;
+reaches 0.16 V; 20/8 for offset;
 well at ST keeps MAT saturated} 1960 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1450 0 0 {name=MA1 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 1420 0 1 {name=ls36 lab=ST}
@@ -280,7 +281,9 @@ C {lab_pin.sym} 1460 1830 0 1 {name=ls50 lab=VSS}
 C {lab_pin.sym} 1460 1800 0 1 {name=ls51 lab=VSS}
 T {MCG: about 1 pF to VDD,
 the servo's dominant pole;
-NGP follows VDD as D1 does} 1640 1690 0 0 0.2 0.2 {}
+NGP follows VDD as D1 does;
+depleted only where the servo
+rails (cold, low supply)} 1640 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1800 0 0 {name=MCG L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1770 0 1 {name=ls52 lab=VDD}
 C {lab_pin.sym} 1740 1800 0 0 {name=ls53 lab=NGP}
