@@ -62,7 +62,7 @@ a replica servo, so its resistance and the loop's margin hold at every
 crossing of supply, temperature and trim code: pm_ldo_range, 55.9 deg
 worst), and a filtered VBG, so
 it rejects a 1 MHz supply ripple by 23.6-25.9 dB and the clock moves by at most
-0.23 % under 20 mV pp of it (ldo_psrr and ripple at every corner, CI's
+0.23 % under 20 mV pp of it (ldo_psrr and ripple at tt, ss_cold and ff_hot, CI's
 run of commit 36103ac, extracted core). The datasheet is doc/datasheet.md. Open
 (signoff/pending): the project's score row at ff_hot and its tail-ratio
 row (itail), both out of reach on three recorded attempts, sigma(f)

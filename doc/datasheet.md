@@ -33,8 +33,8 @@ Features:
 - One supply, 1.62-1.98 V; 0.37 mA at tt.
 - 6-bit trim by pins, 0.6-0.7 % a code, at least 9 % of range beyond the
   process corners.
-- Start-up without a kick: within 0.1 % of final from 5 us after a 1 us
-  supply ramp (within 2 % from 1.8 us at tt).
+- Start-up without a kick: within 2 % of final from 5 us after a 1 us
+  supply ramp (-0.88 % worst, ss_cold, code 32; startup bench, extracted).
 - Test modes: observe V_ref, observe V_COMP, force; on-die counter with a
   16 or 1024-cycle gate.
 
@@ -172,10 +172,13 @@ extracted).
 
 ![Start-up](ds_startup.png)
 
-Start-up from a 1 us supply ramp, tt, code 32: the first CLK_OUT edge 0.81 us after the ramp starts; every
-period within 2 % of final from 1.82 us, within 0.1 % from 2.49 us; final
-49.489 MHz
-(doc/ds_startup.txt; extracted).
+Start-up from a 1 us supply ramp, tt, code 32, made with the one-stage
+regulator: the first CLK_OUT edge 0.81 us after the ramp starts; every period
+within 2 % of final from 1.82 us, within 0.1 % from 2.49 us; final
+49.489 MHz (doc/ds_startup.txt; extracted). The plot and these times do not
+hold for the two-stage regulator as built, whose V_ref settles behind the VBG
+filter; for it the start-up row of the table stands: within 2 % of final from
+5 us, -0.88 % worst (startup bench, ss_cold, extracted).
 
 ![Supply sensitivity](ds_supply.png)
 
