@@ -255,8 +255,8 @@ their measured figures are in doc/design-notes.md (CI).
 The clean-clone `.ci/run` of commit 36103ac (the servo on the LDO's
 nulling pair and the pm_ldo_range row, whose 81 more ldo_ac runs cost 12.2
 CPU minutes) took 54.7 minutes on a later 8-core machine with nothing else
-running, with 394 CPU minutes of ngspice (a second clean-clone run, of
-commit 5516db7, 63.3 minutes with every figure the same). That machine ran every
+running, with 394 CPU minutes of ngspice (later clean-clone runs there,
+every figure the same: commit 5516db7 63.3 minutes, 0c0f19a 61.7). That machine ran every
 unchanged bench 1.5-1.9 times as long as the table above (startup 65.5,
 cnt 41.7, vref_t 23.1, tmode 15.5, itail 13.0, clk 4.8 CPU minutes; the
 command benches trim, tstep, ripple, model and score 211.9 together), and
